@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+"""Input 1 dB compression point of the reference state at 2.4 GHz."""
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from fenbeam import design, measure  # noqa: E402
+from fenbeam.bench import (CORE_PINS, BenchError, code_sources, core_wrapper, environment, preamble,  # noqa: E402
+                           read_table, run, set_code)
+
+POWERS_DBM = list(range(-35, 1, 1))
+STOP = 12e-9
+WINDOW = (6e-9, 11.99e-9)
+
+
+def emf(power_dbm):
+    return 2 * math.sqrt(2 * 1e-3 * 10 ** (power_dbm / 10) * design.SOURCE_OHM)
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    deck = preamble(env, "* p1db") + core_wrapper()
+    deck += [f"vdd vdd 0 {vdd}", "vstrobe strobe 0 0",
+             f"vrf src 0 dc 0 sin(0 {emf(POWERS_DBM[0])} {design.FREQUENCY})", "rsrc src rf_in 50",
+             "cblock rf_out load 100p", "rload load 0 50"] + code_sources(vdd)
+    deck += [f"XDUT {CORE_PINS} 0 core_wrapper", ".control"] + set_code(design.REFERENCE_CODE, 0, vdd)
+    for index, power in enumerate(POWERS_DBM):
+        deck += [f"alter @vrf[sin] = [ 0 {emf(power):.6g} {design.FREQUENCY} ]",
+                 f"tran 10p {STOP} 0 10p", f"wrdata out{index}.txt v(load)", "destroy all"]
+    deck += [".endc"]
+    run(deck, folder, "p1db")
+    gains = []
+    for index, power in enumerate(POWERS_DBM):
+        time, (out,) = read_table(folder / f"out{index}.txt", 1)
+        amplitude, _ = measure.fourier(time, out, design.FREQUENCY, *WINDOW)
+        if amplitude <= 0:
+            raise BenchError(f"no output tone at {power} dBm")
+        gains.append(20 * math.log10(amplitude / (emf(power) / 2)))
+    p1db = measure.compression_point(POWERS_DBM, gains)
+    print(f"p1db: small-signal gain {gains[0]:.2f} dB at code {design.REFERENCE_CODE}")
+    print(f"p1db_in_dbm = {p1db:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print(f"p1db: {error}", file=sys.stderr)
+        sys.exit(1)

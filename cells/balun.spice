@@ -1,0 +1,70 @@
+* Input balun with 0/180 degree select
+.subckt balun rf_in invert out_p out_n vdd vss ibias
+
+* bias diode and replica for the common-gate bias
+XMb ibias ibias vss vss sg13_lv_nmos w=3.333u l=0.13u ng=1 $ CS and tail reference, 1/30
++ as=1.133p ad=1.133p ps=7.347u pd=7.347u
+XMm pd ibias vss vss sg13_lv_nmos w=3.333u l=0.13u ng=1 $ 1:1 copy into the PMOS mirror
++ as=1.133p ad=1.133p ps=7.347u pd=7.347u
+XMpd pd pd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ mirror diode
++ as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMpm gcg pd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ replica feed
++ as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMrc gcg gcg sr vss sg13_lv_nmos w=3.333u l=0.13u ng=1 $ CG replica at the same density
++ as=1.133p ad=1.133p ps=7.347u pd=7.347u
+XRr sr vss vss rppd w=1u l=20u b=0 $ sets the CG source near 0.25 V
+XCg gcg vss cap_cmim w=31.6u l=31.6u $ AC ground of the CG gate
+
+* input coupling
+XCin s rf_in cap_cmim w=66.3u l=66.3u $ about 10 ohm at 2.4 GHz
+Cw_rf_in rf_in vss 30f
+Cw_s s vss 5f
+
+* common-gate stage, 50 ohm input
+XMcg dcg gcg s vss sg13_lv_nmos w=100u l=0.13u ng=20 $ gm + gmb = 20 mS
++ as=20.5p ad=19p ps=118.2u pd=107.6u
+XMt s ibias vss vss sg13_lv_nmos w=100u l=0.13u ng=20 $ tail, trimmed for the DIBL at low Vds
++ as=20.5p ad=19p ps=118.2u pd=107.6u
+Cw_dcg dcg vss 5f
+
+* common-source stage from the same node
+XCcs gcs s cap_cmim w=36.5u l=36.5u $ coupling, 0.95 divider
+XRcs gcs ibias vss rppd w=0.5u l=20u b=0 $ bias feed, isolates the diode
+XMcs dcs gcs vss vss sg13_lv_nmos w=100u l=0.13u ng=20 $ gm matched to the CG path
++ as=20.5p ad=19p ps=118.2u pd=107.6u
+Cw_gcs gcs vss 3f
+Cw_dcs dcs vss 5f
+
+* select logic, true and complement from own inverters
+XMib_p inv_b invert vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the decoupling cap
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMib_n inv_b invert vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMit_p inv_t inv_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMit_n inv_t inv_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCb inv_b vss cap_cmim w=36.5u l=36.5u $ AC ground of the cascode gates
+XCt inv_t vss cap_cmim w=36.5u l=36.5u $ AC ground of the cascode gates
+
+* cascode switches, the on pair takes its gate at vdd
+XMc_gp dp inv_b dcg vss sg13_lv_nmos w=60u l=0.13u ng=12 $ CG to out_p, invert = 0
++ as=12.9p ad=11.4p ps=75.16u pd=64.56u
+XMc_gn dn inv_t dcg vss sg13_lv_nmos w=60u l=0.13u ng=12 $ CG to out_n, invert = 1
++ as=12.9p ad=11.4p ps=75.16u pd=64.56u
+XMc_sn dn inv_b dcs vss sg13_lv_nmos w=60u l=0.13u ng=12 $ CS to out_n, invert = 0
++ as=12.9p ad=11.4p ps=75.16u pd=64.56u
+XMc_sp dp inv_t dcs vss sg13_lv_nmos w=60u l=0.13u ng=12 $ CS to out_p, invert = 1
++ as=12.9p ad=11.4p ps=75.16u pd=64.56u
+
+* R0 loads and output coupling
+XRp vdd dp vss rppd w=6u l=2.04u b=0 $ 100 ohm, 0.25 mA/um
+XRn vdd dn vss rppd w=6u l=2.04u b=0 $ 100 ohm, 0.25 mA/um
+XCop out_p dp cap_cmim w=57.7u l=57.7u $ below 15 ohm at 2.4 GHz
+XCon out_n dn cap_cmim w=57.7u l=57.7u $ below 15 ohm at 2.4 GHz
+* bottom plates of Cop and Con plus wiring
+Cw_dp dp vss 25f
+Cw_dn dn vss 25f
+Cw_out_p out_p vss 5f
+Cw_out_n out_n vss 5f
+.ends balun

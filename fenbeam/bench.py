@@ -1,0 +1,98 @@
+"""Running ngspice decks from the command benches and reading what they write."""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLISTS = ["netlists/allpass.spice", "netlists/detector.spice", "netlists/logic.spice",
+            "netlists/shifter_core.spice", "netlists/phase_shifter.spice"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    """What signoff hands a command bench; a bench run any other way fails."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def preamble(env, title):
+    lines = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    lines += [f".include {ROOT / path}" for path in NETLISTS]
+    lines += [".options method=gear reltol=1e-4"]
+    return lines
+
+
+def run(deck, folder, name):
+    """Run a deck in folder; any error line, a time-step failure or a non-zero exit fails."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n.end\n")
+    print(f"bench: running {name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    bad = [line.strip() for line in log.split("\n")
+           if line.strip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"{name} failed: {(bad or log.split(chr(10))[-5:])[:3]}")
+    return log
+
+
+def echoed(log):
+    """Values that a deck echoed as 'name = number'."""
+    values = {}
+    for line in log.split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            try:
+                values[words[0]] = float(words[2])
+            except ValueError:
+                pass
+    return values
+
+
+def read_table(path, columns, complex_values=False, rows=None):
+    """Sweep and columns of a wrdata file; complex vectors take a real and an imaginary column."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"no output {path.name}")
+    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    try:
+        data = np.array([[float(word) for word in line] for line in lines if line[0][0] in "-0123456789"])
+    except ValueError as error:
+        raise BenchError(f"garbled line in {path.name}: {error}") from error
+    width = 3 if complex_values else 2
+    if data.ndim != 2 or data.shape[1] != width * columns or (rows is not None and len(data) != rows):
+        raise BenchError(f"{path.name} has {data.shape} values, not {columns} columns"
+                         + (f" of {rows} rows" if rows else ""))
+    if complex_values:
+        return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(columns)]
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def code_sources(vdd):
+    """DC sources on the code and invert pins, altered by the decks."""
+    return ["vinv invert 0 0"] + [f"vcode{bit} code{bit} 0 0" for bit in range(8)]
+
+
+def set_code(code, invert, vdd):
+    lines = [f"alter vinv dc = {vdd * invert}"]
+    return lines + [f"alter vcode{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(8)]
+
+
+CORE_PINS = "rf_in rf_out invert code7 code6 code5 code4 code3 code2 code1 code0 strobe comp vdd"
+
+
+def core_wrapper():
+    """The analog part under the same hierarchy as in the whole circuit, so mismatch draws line up."""
+    return [f".subckt core_wrapper {CORE_PINS} vss",
+            f"XCORE {CORE_PINS} vss shifter_core",
+            ".ends core_wrapper"]

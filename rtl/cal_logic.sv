@@ -1,0 +1,205 @@
+// Phase calibration logic
+`timescale 1ns/1ps
+
+module cal_logic #(
+    parameter int CODE90_LOW = 96,
+    parameter int K270_LO = 41,
+    parameter int K270_HI = 95
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       comp,
+    input  logic [3:0] state,
+    input  logic [7:0] weight_1,
+    input  logic [7:0] weight_2,
+    input  logic [7:0] weight_3,
+    input  logic [7:0] weight_4,
+    input  logic [7:0] weight_5,
+    input  logic [7:0] weight_6,
+    input  logic [7:0] weight_7,
+    output logic [7:0] code,
+    output logic       invert,
+    output logic       strobe,
+    output logic       cal_done,
+    output logic       cal_error
+);
+
+    localparam logic [1:0] START = 2'd0, SEARCH_90 = 2'd1, SEARCH_270 = 2'd2,
+                           DONE = 2'd3;
+
+    // Reset synchroniser
+    logic reset_meta_n, reset_sync_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            reset_meta_n <= 1'b0;
+            reset_sync_n <= 1'b0;
+        end else begin
+            reset_meta_n <= 1'b1;
+            reset_sync_n <= reset_meta_n;
+        end
+
+    // Search state
+    logic [1:0] phase;
+    logic [2:0] step;
+    logic [7:0] low, high, code_90, code_270;
+    logic [7:0] low_bound, high_bound;
+
+    // Next interval from the decision on the trial code
+    logic       above;
+    logic [7:0] trial, next_low, next_high;
+
+    assign trial = code;
+    assign above = (phase == SEARCH_90) ? comp : !comp;
+
+    always_comb begin
+        next_low = low;
+        next_high = high;
+        if (low != high) begin
+            if (above)
+                next_high = trial;
+            else
+                next_low = trial + 8'd1;
+        end
+    end
+
+    // Window of the -270 search, scaled from the -90 result
+    logic [15:0] product_low, product_high;
+    logic [7:0]  window_low, window_high;
+
+    assign product_low = next_low * K270_LO[7:0];
+    assign product_high = next_low * K270_HI[7:0];
+    assign window_low = product_low[15:8];
+    assign window_high = product_high[15:8];
+
+    // Code of the selected state
+    logic [7:0]         weight;
+    logic signed [8:0]  span;
+    logic signed [17:0] product;
+    logic signed [17:0] magnitude;
+    logic signed [17:0] offset;
+    logic signed [17:0] sum;
+    logic [7:0]         state_code;
+    logic [2:0]         index;
+    logic [7:0]         sum_low;
+
+    assign index = state[2:0];
+    assign sum_low = sum[7:0];
+
+    always_comb begin
+        case (index)
+            3'd1: weight = weight_1;
+            3'd2: weight = weight_2;
+            3'd3: weight = weight_3;
+            3'd4: weight = weight_4;
+            3'd5: weight = weight_5;
+            3'd6: weight = weight_6;
+            3'd7: weight = weight_7;
+            default: weight = 8'd0;
+        endcase
+
+        span = $signed({1'b0, code_270}) - $signed({1'b0, code_90});
+        product = $signed({1'b0, weight}) * span;
+
+        // Round half away from zero
+        magnitude = product < 0 ? -product : product;
+        offset = (magnitude + 18'sd128) >>> 8;
+        if (product < 0)
+            offset = -offset;
+
+        sum = $signed({10'd0, code_90}) + offset;
+        if (sum < 0)
+            state_code = 8'd0;
+        else if (sum > 255)
+            state_code = 8'd255;
+        else
+            state_code = sum_low;
+    end
+
+    // Sequencer
+    logic searching;
+
+    always_ff @(posedge clk or negedge reset_sync_n)
+        if (!reset_sync_n) begin
+            phase <= START;
+            step <= 3'd0;
+            low <= 8'd0;
+            high <= 8'd0;
+            code_90 <= 8'd0;
+            code_270 <= 8'd0;
+            code <= 8'd0;
+            invert <= 1'b0;
+            searching <= 1'b0;
+            cal_done <= 1'b0;
+            cal_error <= 1'b0;
+        end else begin
+            case (phase)
+                START: begin
+                    low <= CODE90_LOW[7:0];
+                    high <= 8'd255;
+                    code <= 8'((CODE90_LOW + 255) >> 1);
+                    step <= 3'd7;
+                    searching <= 1'b1;
+                    phase <= SEARCH_90;
+                end
+
+                SEARCH_90: begin
+                    if (step != 0) begin
+                        low <= next_low;
+                        high <= next_high;
+                        code <= 8'((9'(next_low) + 9'(next_high)) >> 1);
+                        step <= step - 3'd1;
+                    end else begin
+                        // Start the -270 search at the same edge
+                        code_90 <= next_low;
+                        if (next_low == CODE90_LOW[7:0] || next_low == 8'd255)
+                            cal_error <= 1'b1;
+                        low <= window_low;
+                        high <= window_high;
+                        code <= 8'((9'(window_low) + 9'(window_high)) >> 1);
+                        step <= 3'd5;
+                        phase <= SEARCH_270;
+                    end
+                end
+
+                SEARCH_270: begin
+                    if (step != 0) begin
+                        low <= next_low;
+                        high <= next_high;
+                        code <= 8'((9'(next_low) + 9'(next_high)) >> 1);
+                        step <= step - 3'd1;
+                    end else begin
+                        code_270 <= next_low;
+                        if (next_low == low_bound || next_low == high_bound)
+                            cal_error <= 1'b1;
+                        searching <= 1'b0;
+                        phase <= DONE;
+                    end
+                end
+
+                DONE: begin
+                    code <= state_code;
+                    invert <= state[3];
+                    cal_done <= 1'b1;
+                end
+            endcase
+        end
+
+    // Bounds of the -270 window, held for the end-of-search check
+    always_ff @(posedge clk or negedge reset_sync_n)
+        if (!reset_sync_n) begin
+            low_bound <= 8'd0;
+            high_bound <= 8'd0;
+        end else if (phase == SEARCH_90 && step == 0) begin
+            low_bound <= window_low;
+            high_bound <= window_high;
+        end
+
+    // Strobe enable, moved to the falling edge so that it only changes while the raw clock is low
+    always_ff @(negedge clk or negedge reset_sync_n)
+        if (!reset_sync_n)
+            strobe <= 1'b0;
+        else
+            strobe <= searching;
+
+endmodule
