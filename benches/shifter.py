@@ -36,7 +36,8 @@ def transient(env, folder, vdd):
             level = vdd * ((state >> bit) & 1)
             state_pwl[bit] += [f"{at:.4e} {state_pwl[bit][-1].split()[1]}", f"{at + edge:.4e} {level}"]
 
-    deck = preamble(env, "* shifter transient")
+    # A relative tolerance of 1e-3 halves the time points; phases are compared between states of one run
+    deck = preamble(env, "* shifter transient", reltol="1e-3")
     deck += [f"vdd vdd 0 {vdd}",
              f"vrf src 0 dc 0 sin(0 {design.source_emf():.6g} {design.FREQUENCY})",
              f"rsrc src rf_in {design.SOURCE_OHM}",
@@ -50,7 +51,7 @@ def transient(env, folder, vdd):
     saves = ["v(load)", "v(cal_done)", "v(cal_error)", "v(invert)"] + [f"v(code{b})" for b in range(7, -1, -1)]
     saves += [f"v({design.DRAW_PROBE})"]
     deck += [f".save {' '.join(saves)}",
-             f".tran 10p {stop:.4e} 0 10p",
+             f".tran 20p {stop:.4e} 0 20p",
              ".control", "run", f"wrdata transient.txt {' '.join(saves)}", ".endc"]
     run(deck, folder, "transient")
     time, values = read_table(Path(folder) / "transient.txt", len(saves))

@@ -24,10 +24,15 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def preamble(env, title):
+def preamble(env, title, reltol="1e-4"):
+    """Title, models, cells and options of a command bench's deck.
+
+    rshunt puts 1e-12 S on every node: without it the operating point of the whole circuit with its
+    logic bridges does not converge.
+    """
     lines = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
     lines += [f".include {ROOT / path}" for path in NETLISTS]
-    lines += [".options method=gear reltol=1e-4"]
+    lines += [f".options method=gear reltol={reltol} rshunt=1e12"]
     return lines
 
 

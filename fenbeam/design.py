@@ -8,7 +8,8 @@ SOURCE_OHM = 50.0
 CLOCK_PERIOD = 25e-9
 
 # State weights w_1..w_7 of the state-code law, tied to the weight pins
-WEIGHTS = [96, 141, 170, 192, 211, 226, 240]
+# (from scripts/corner_table.py at tt: network phase against code in the whole analog circuit)
+WEIGHTS = [103, 156, 184, 201, 212, 223, 235]
 
 # Node that every deck probes to show it sees the same mismatch draw
 DRAW_PROBE = "xdut.xcore.xap.xcore.xu1.vcm"

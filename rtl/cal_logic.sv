@@ -27,7 +27,7 @@ module cal_logic #(
     localparam logic [1:0] START = 2'd0, SEARCH_90 = 2'd1, SEARCH_270 = 2'd2,
                            DONE = 2'd3;
 
-    // Reset synchroniser
+    // Synchronise the reset release
     logic reset_meta_n, reset_sync_n;
 
     always_ff @(posedge clk or negedge rst_n)
@@ -39,13 +39,13 @@ module cal_logic #(
             reset_sync_n <= reset_meta_n;
         end
 
-    // Search state
+    // Hold the search state
     logic [1:0] phase;
     logic [2:0] step;
     logic [7:0] low, high, code_90, code_270;
     logic [7:0] low_bound, high_bound;
 
-    // Next interval from the decision on the trial code
+    // Narrow the interval from the decision on the trial code
     logic       above;
     logic [7:0] trial, next_low, next_high;
 
@@ -63,7 +63,7 @@ module cal_logic #(
         end
     end
 
-    // Window of the -270 search, scaled from the -90 result
+    // Scale the -270 window from the -90 result
     logic [15:0] product_low, product_high;
     logic [7:0]  window_low, window_high;
 
@@ -72,7 +72,7 @@ module cal_logic #(
     assign window_low = product_low[15:8];
     assign window_high = product_high[15:8];
 
-    // Code of the selected state
+    // Compute the code of the selected state
     logic [7:0]         weight;
     logic signed [8:0]  span;
     logic signed [17:0] product;
@@ -116,7 +116,7 @@ module cal_logic #(
             state_code = sum_low;
     end
 
-    // Sequencer
+    // Step through both searches
     logic searching;
 
     always_ff @(posedge clk or negedge reset_sync_n)
@@ -169,7 +169,9 @@ module cal_logic #(
                         code <= 8'((9'(next_low) + 9'(next_high)) >> 1);
                         step <= step - 3'd1;
                     end else begin
+                        // Show the found code for one clock so that benches can read it back
                         code_270 <= next_low;
+                        code <= next_low;
                         if (next_low == low_bound || next_low == high_bound)
                             cal_error <= 1'b1;
                         searching <= 1'b0;
@@ -185,7 +187,7 @@ module cal_logic #(
             endcase
         end
 
-    // Bounds of the -270 window, held for the end-of-search check
+    // Keep the -270 window bounds for the end check
     always_ff @(posedge clk or negedge reset_sync_n)
         if (!reset_sync_n) begin
             low_bound <= 8'd0;
@@ -195,7 +197,8 @@ module cal_logic #(
             high_bound <= window_high;
         end
 
-    // Strobe enable, moved to the falling edge so that it only changes while the raw clock is low
+    // Retime the strobe enable to the falling edge.
+    // It then changes only while the raw clock is low, so the and2 gate never makes a runt pulse.
     always_ff @(negedge clk or negedge reset_sync_n)
         if (!reset_sync_n)
             strobe <= 1'b0;

@@ -26,6 +26,14 @@ X1 rf1 vdd op1 on1 vdd 0 ib1 balun
 Rp1 op1 vcm 100
 Rn1 on1 vcm 100
 
+* output impedance, rf_in terminated, out_p driven by a test current
+Rs2 rf2 0 50
+X2 rf2 0 op2 on2 vdd 0 ib1x balun
+Iref2 vdd ib1x 50u
+It2 0 op2 dc 0 ac 1
+Rp2 op2 vcm 100
+Rn2 on2 vcm 100
+
 .control
 set units=degrees
 
@@ -34,7 +42,6 @@ tran 0.1n 20n
 let ibal = -i(Vdd0)[length(time) - 1]
 let ibal_ma = ibal * 1e3
 echo "balun_ma = $&ibal_ma"
-print v(x0.s)[length(time)-1] v(x0.dcg)[length(time)-1] v(x0.dcs)[length(time)-1] v(x0.gcg)[length(time)-1] v(ib0)[length(time)-1] v(x0.dp)[length(time)-1]
 
 * input match over the band
 ac lin 21 2.3g 2.5g
@@ -71,5 +78,12 @@ echo "diff_gain_db = $&diff_gain_db"
 echo "diff_phase_deg = $&diff_phase_deg"
 echo "step_gain_err_db = $&step_gain_err_db"
 echo "step_phase_err_deg = $&step_phase_err_deg"
+
+* output source impedance with the 100 ohm test load removed
+let yout = 1 / v(op2)[k] - 0.01
+let rout = 1 / real(yout)
+let cout_ff = imag(yout) / (2 * pi * frequency[k]) * 1e15
+echo "out_r_ohm = $&rout"
+echo "out_c_ff = $&cout_ff"
 .endc
 .end

@@ -42,7 +42,18 @@ acomp [comp_d] [comp] comp_out
 
 .options method=gear reltol=1e-4
 .control
-tran 20p 750n
+let t_done = -1
+let strobes_counted = 0
+let strobe_past = 0
+tran 100p 750n
+meas tran reset_code max v(code_value) from=1n to=61n
+meas tran reset_outputs max v(cal_done) from=1n to=61n
+meas tran t_raw when v(clk)={vdd/2} rise=3
+meas tran t_late when v(xlogic.clk_late)={vdd/2} rise=3
+let clock_delay = t_late - t_raw
+meas tran supply_current avg i(vsupply) from=100n to=400n
+let clock_delay_ns = clock_delay * 1e9
+let supply_current_ua = -supply_current * 1e6
 meas tran t_release when v(rst_n)={vdd/2} rise=1
 meas tran t_done when v(cal_done)={vdd/2} rise=1
 let cal_time = (t_done - t_release) * 1e9
@@ -57,7 +68,13 @@ meas tran strobe_past when v(strobe_clk)={vdd/2} rise=15
 * Undo the weight of 255, code = code_90 + round(255 (code_270 - code_90) / 256)
 let shortfall = code_state0 - code_state7
 let code_270 = code_state0 - shortfall - (shortfall >= 129)
+let strobes_ok = (strobes_counted gt 0) and (strobe_past eq 0)
 echo "cal_time_ns = $&cal_time"
+echo "logic_clock_delay_ns = $&clock_delay_ns"
+echo "supply_current_ua = $&supply_current_ua"
+echo "code_during_reset = $&reset_code"
+echo "cal_done_during_reset = $&reset_outputs"
+echo "strobe_pulses_exactly_14 = $&strobes_ok"
 echo "code_90_found = $&code_state0"
 echo "code_270_found = $&code_270"
 echo "cal_error_level = $&error_level"

@@ -52,12 +52,12 @@ module cal_logic_tb;
         .cal_error(cal_error)
     );
 
-    // Raw and logic clocks
+    // Generate the raw and logic clocks
     always #(PERIOD / 2) raw_clk = !raw_clk;
     assign #(CLOCK_DELAY) clk = raw_clk;
     assign strobe_clk = raw_clk & strobe;
 
-    // Detector model
+    // Model the detector behind the comparator
     int crossing_90 = 160;
     int crossing_270 = 43;
     int mode = TONE;
@@ -76,13 +76,13 @@ module cal_logic_tb;
         comp <= #(COMPARATOR_DELAY) decision(code);
     end
 
-    // Failure report
+    // Report a failure
     task automatic fail(input string message);
         failures++;
         $display("  FAIL at %.1f ns: %s", $realtime, message);
     endtask
 
-    // Unknown outputs, sampled mid-cycle
+    // Count unknown outputs, sampled mid-cycle
     always @(posedge raw_clk)
         if (sampling && (^{code, invert, strobe, cal_done, cal_error}) === 1'bx) begin
             reset_unknowns++;
@@ -90,7 +90,7 @@ module cal_logic_tb;
                 $display("  unknown output at %.1f ns: %b", $realtime, {code, invert, strobe, cal_done, cal_error});
         end
 
-    // Registered outputs move only at logic clock edges
+    // Check that registered outputs move only at logic clock edges
     realtime last_rise = 0.0, last_fall = 0.0;
 
     always @(posedge clk) last_rise = $realtime;
@@ -104,7 +104,7 @@ module cal_logic_tb;
         if (rst_n && ($realtime != last_fall || raw_clk))
             fail("strobe enable changed while the raw clock was high");
 
-    // Expected results
+    // Compute the expected results independently
     function automatic int window_low(input int found_90);
         return (found_90 * K270_LO) / 256;
     endfunction
@@ -126,7 +126,7 @@ module cal_logic_tb;
         return result;
     endfunction
 
-    // Reset held for a few cycles, released at the given phase of the raw clock
+    // Hold reset for a few cycles and release it at the given phase of the raw clock
     task automatic apply_reset(input real phase);
         @(posedge raw_clk);
         #1 rst_n = 1'b0;
@@ -156,7 +156,7 @@ module cal_logic_tb;
             worst_cycles = cycles;
     endtask
 
-    // One calibration and the state-code check over all 16 states
+    // Run one calibration and check the codes of all 16 states
     task automatic calibrate(input string name, input int c90, input int c270, input int detector,
                              input real phase, input bit error_expected);
         int  cycles, expected_90, expected_270, strobes_before;
@@ -201,7 +201,7 @@ module cal_logic_tb;
         for (int s = 0; s < 16; s++) begin
             for (int k = 1; k <= 7; k++)
                 weight[k] = $urandom_range(0, 255);
-            // Exact half steps and the extremes
+            // Force exact half steps and the extremes
             if (s == 5) weight[5] = 8'd128;
             if (s == 6) weight[6] = 8'd255;
             if (s == 14) weight[6] = 8'd0;
@@ -221,7 +221,7 @@ module cal_logic_tb;
         $display("  16 state codes checked");
     endtask
 
-    // Reset asserted part way through the -90 or -270 search
+    // Assert reset part way through the -90 or -270 search
     task automatic reset_mid_search(input int cycles_before);
         int  cycles;
         real time_ns;
@@ -257,7 +257,7 @@ module cal_logic_tb;
         for (int k = 1; k <= 7; k++)
             weight[k] = 8'd0;
 
-        // Cases named by the crossing and the ratio code_270 / code_90
+        // Place the crossings named by code_90 and the ratio code_270 / code_90
         calibrate("110 ratio 0.21", 110, 23, TONE, 2.0, 1'b0);
         calibrate("110 ratio 0.27", 110, 30, TONE, 13.0, 1'b0);
         calibrate("160 ratio 0.21", 160, 34, TONE, 24.0, 1'b0);
@@ -269,30 +269,30 @@ module cal_logic_tb;
         calibrate("200 ratio 0.17", 200, 33, TONE, 11.0, 1'b0);
         calibrate("200 ratio 0.36", 200, 73, TONE, 11.0, 1'b0);
 
-        // Crossings spread over both windows
+        // Spread the crossings over both windows
         for (int n = 0; n < 12; n++) begin
             c90 = $urandom_range(CODE90_LOW + 1, 254);
             c270 = $urandom_range(window_low(c90) + 1, window_high(c90) - 1);
             calibrate($sformatf("spread %0d", n), c90, c270, TONE, $urandom_range(0, 24), 1'b0);
         end
 
-        // No tone
+        // Remove the tone
         calibrate("no tone, comp stuck at 0", 160, 43, STUCK_LOW, 5.0, 1'b1);
         calibrate("no tone, comp stuck at 1", 160, 43, STUCK_HIGH, 5.0, 1'b1);
 
-        // -90 crossing outside its window
+        // Move the -90 crossing outside its window
         calibrate("crossing_90 below the window", 80, 20, TONE, 5.0, 1'b1);
 
         reset_mid_search(4);
         reset_mid_search(11);
 
         $display("worst case %0d cycles from reset release to cal_done", worst_cycles);
-        $display("logic failures = %0d", failures);
-        $display("logic reset_unknowns = %0d", reset_unknowns);
+        $display("failures = %0d", failures);
+        $display("reset_unknowns = %0d", reset_unknowns);
         $finish;
     end
 
-    // Runaway guard
+    // Stop a runaway simulation
     initial begin
         #2ms;
         $fatal(1, "testbench did not finish");

@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before circuit work by reading and hand calculation, and a second set of
+cases was read against the plan later. Each fault below is entered with the run or test that
+covers it now. A case that no run covers yet says so, and its part stands in ``signoff/pending``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At -20 dBm the inductor units carry 1.6 to 3.2 times the bias of their devices, so L follows
+       the drive.
+     - blocks
+     - Drive lowered to -25 dBm. R0 raised so that the unit currents at the same drive fall.
+     - ``shifter`` function against phase_rms at tt. The unit current bench at ff_cold is not
+       built yet.
+   * - R2
+     - The mixer switches had at most 0.28 V of gate drive at ss_cold.
+     - blocks
+     - LO AC-coupled onto gates biased at vg.
+     - Mixer development deck ``benches/blocks/mixer.sp``.
+   * - R3
+     - The bridging units would carry DC between the balun load and the termination.
+     - blocks
+     - The balun output and the buffer input are AC-coupled, so every network node takes its DC from
+       the units' own common-mode loops only.
+     - ``sparam`` prints the largest DC voltage across a unit at every code.
+   * - R4
+     - Square law misplaces code_270, so a fixed -270 window misses it.
+     - blocks
+     - -270 window in proportion to code_90, law taken from the corner table.
+     - Corner table in the design notes, ``shifter`` calibration rows, logic testbench.
+   * - R5
+     - code_90 could exceed the 8-bit range at ss_hot.
+     - blocks
+     - DAC full scale from the corner table.
+     - Corner table in the design notes. The ss_hot case is still open.
+   * - R6
+     - R0 and C1 move by 21 percent, so fixed weights miss at the corners.
+     - degrades
+     - Weights chosen from the network's own phase curve.
+     - ``shifter`` phase_rms at every corner.
+   * - R7
+     - Systematic errors add linearly.
+     - degrades
+     - Budget adds them linearly.
+     - ``shifter`` phase_rms at both band edges (worst frequency of 21 points).
+   * - R8
+     - Unequal limiter loads give a common phase offset at both crossings.
+     - degrades
+     - Identical loads on both limiters.
+     - Detector development deck ``benches/blocks/detector.sp``.
+   * - R9
+     - A two-stage limiter reaches only 0.14 V.
+     - blocks
+     - More limiter gain at 2.4 GHz.
+     - Detector development deck.
+   * - R10
+     - A single-sided buffer leaves S21 near -3.2 dB.
+     - blocks
+     - Both sides combined in the buffer.
+     - ``shifter`` s21_min, ``power``.
+   * - R11
+     - Half-clock settling misdirects early decisions.
+     - degrades
+     - Logic clock delayed about 3 ns through kit cells.
+     - ``shifter`` cal_time, ``benches/blocks/logic_cosim.sp``.
+   * - R12
+     - 255 DAC cells make the whole-circuit run too slow.
+     - degrades CI time
+     - DAC of eight binary-weighted kit devices.
+     - Run time of one typical ``shifter`` run, in the design notes.
+   * - R13
+     - With no tone every decision goes one way and calibration ends on a bound without error.
+     - degrades
+     - cal_error on a window bound.
+     - Logic testbench cases with comp stuck at 0 and at 1.

@@ -1,0 +1,50 @@
+# fenbeam phase shifter
+
+A 4-bit active phase shifter IP for 2.3 to 2.5 GHz on IHP SG13G2, one per element of a phased-array
+beamformer. A switched active balun gives the 180 degree step and drives a differential second-order
+all-pass network whose inductors are active gyrators tuned by an 8-bit current DAC. A shunt-feedback
+buffer drives the 50 ohm output. At start-up a phase detector across the network and the calibration
+logic find the DAC codes of -90 and -270 degrees at 2.4 GHz, and every other state code is derived from
+those two codes. There are no coils.
+
+```
+ rf_in ──> balun (CG/CS, 0/180) ──> in_p/in_n ──> all-pass network ──> out_p/out_n ──> buffer ──> rf_out
+                 ^ invert               |          4 inductor units          |
+                 |                      |          ^ tuning current          |
+   bias ────> dac (8 bit) ─> tuning mirror                                    |
+     |                    ^ code[7:0]    └── detector: limiter x2, mixer, RC, StrongARM ──> comp
+ clk, rst_n, state[3:0], weight_1..7[7:0] ──> calibration logic ──> code, invert, strobe, cal_done, cal_error
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with OSDI, Icarus Verilog, Python 3 with
+NumPy and pytest, and the `signoff` command, which is the project's sign-off. Only a run of
+`signoff run` whose last line is `SIGNOFF PASS` is signed off; a last line of `SIGNOFF OPEN` means that
+every failing item is on the list in `signoff/pending`.
+
+Run the calibrated shifter at typical and print its state table:
+
+    make shifter
+
+Run the tests (the unit tests of the measurement code, the logic testbench and `signoff run` on every
+configuration in `signoff/`):
+
+    make test
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One leaf block per file, hand-written SPICE |
+| `netlists/` | The all-pass network, the detector, the analog core and the whole circuit, which only instantiate leaves |
+| `rtl/` | Calibration logic (SystemVerilog), run in ngspice through d_cosim |
+| `benches/` | Sign-off benches; `benches/blocks/` holds the block decks for development |
+| `fenbeam/` | Measurement code (Fourier phase, RMS errors, mu) and design constants |
+| `scripts/` | gm/ID tables, the corner table of calibration codes, the development runner |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `doc/` | Design notes and the design review |
