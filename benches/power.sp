@@ -26,8 +26,9 @@ XDUT rf_in rf_out invert code7 code6 code5 code4 code3 code2 code1 code0 strobe 
 run
 meas tran i0 avg i(vdd) from=100n to=150n
 meas tran i1 avg i(vdd) from=250n to=300n
-let p0 = -i0 * {vdd} * 1000
-let p1 = -i1 * {vdd} * 1000
+meas tran supply find v(vdd) at=100n
+let p0 = -i0 * supply * 1000
+let p1 = -i1 * supply * 1000
 let pmax = p0
 if p1 > p0
   let pmax = p1

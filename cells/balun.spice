@@ -36,14 +36,14 @@ Cw_gcs gcs vss 3f
 Cw_dcs dcs vss 5f
 
 * select logic, true and complement from own inverters
-XMib_p inv_b invert vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the decoupling cap
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMib_n inv_b invert vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMit_p inv_t inv_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMit_n inv_t inv_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMib_p inv_b invert vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ drives the 2 pF decoupling in 3 ns
++ as=1.76p ad=0.88p ps=13.4u pd=4.6u
+XMib_n inv_b invert vss vss sg13_lv_nmos w=4u l=0.13u ng=2
++ as=0.88p ad=0.44p ps=7.4u pd=2.6u
+XMit_p inv_t inv_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
++ as=1.76p ad=0.88p ps=13.4u pd=4.6u
+XMit_n inv_t inv_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2
++ as=0.88p ad=0.44p ps=7.4u pd=2.6u
 XCb inv_b vss cap_cmim w=36.5u l=36.5u $ AC ground of the cascode gates
 XCt inv_t vss cap_cmim w=36.5u l=36.5u $ AC ground of the cascode gates
 
@@ -58,8 +58,8 @@ XMc_sp dp inv_t dcs vss sg13_lv_nmos w=120u l=0.13u ng=24 $ CS to out_p, invert 
 + as=24.3p ad=22.8p ps=139.7u pd=129.1u
 
 * R0 loads and output coupling
-XRp vdd dp vss rppd w=6u l=2.04u b=0 $ 100 ohm, 0.25 mA/um
-XRn vdd dn vss rppd w=6u l=2.04u b=0 $ 100 ohm, 0.25 mA/um
+XRp vdd dp vss rppd w=6u l=3.1u b=0 $ R0 = 150 ohm
+XRn vdd dn vss rppd w=6u l=3.1u b=0 $ R0 = 150 ohm
 XCop out_p dp cap_cmim w=57.7u l=57.7u $ below 15 ohm at 2.4 GHz
 XCon out_n dn cap_cmim w=57.7u l=57.7u $ below 15 ohm at 2.4 GHz
 * bottom plates of Cop and Con plus wiring

@@ -2,7 +2,7 @@
 .subckt buffer in_p in_n rf_out vdd vss ibias
 
 * network termination, 2 x R0
-XRt in_p in_n vss rppd w=2u l=1.3u b=0 $ 200 ohm differential
+XRt in_p in_n vss rppd w=2u l=2.0u b=0 $ 2 R0 = 300 ohm differential
 Cw_in_p in_p vss 5f
 Cw_in_n in_n vss 5f
 

@@ -9,22 +9,22 @@ XCB xb vss cap_cmim w=10u l=10u $ bias decoupling
 Cw_xb xb vss 2f
 
 * stage 1
-XC1P in_p g1_p cap_cmim w=10u l=10u $ 150 fF
+XC1P in_p g1_p cap_cmim w=10u l=10u $ 150 fF, 11 fF seen at the input
 XC1N in_n g1_n cap_cmim w=10u l=10u
-XR1P xb g1_p vss rppd w=0.5u l=38u b=0 $ 20 kOhm
+XR1P xb g1_p vss rppd w=0.5u l=38u b=0 $ 20 kOhm, 53 MHz high pass blocks the offset of every stage
 XR1N xb g1_n vss rppd w=0.5u l=38u b=0
 Cw_in_p in_p vss 2f
 Cw_in_n in_n vss 2f
 Cw_g1_p g1_p vss 2f
 Cw_g1_n g1_n vss 2f
-XM1P o1_n g1_p s1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XM1P o1_n g1_p s1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ 22 uA/um, gm/ID near 9, input capacitance sets 4 um
 XM1N o1_p g1_n s1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XT1 s1 ibias vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=7 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XL1P vdd o1_p vss rppd w=1u l=10u b=0
+XT1 s1 ibias vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=7 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 175 uA tail
+XL1P vdd o1_p vss rppd w=1u l=10u b=0 $ 2.6 kOhm, 0.29 V drop
 XL1N vdd o1_n vss rppd w=1u l=10u b=0
-XX1P o1_p o1_n x1 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XX1P o1_p o1_n x1 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ gm just below 1/RL, lifts the gain without latching at ff_cold
 XX1N o1_n o1_p x1 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XY1 x1 ibias vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XY1 x1 ibias vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 50 uA
 Cw_x1 x1 vss 1f
 Cw_s1 s1 vss 2f
 Cw_o1_p o1_p vss 3f
@@ -90,7 +90,7 @@ Cw_s4 s4 vss 2f
 Cw_o4_p o4_p vss 3f
 Cw_o4_n o4_n vss 3f
 
-* stage 5
+* stage 5, drains crossed so the output is not inverted
 XC5P o4_p g5_p cap_cmim w=10u l=10u
 XC5N o4_n g5_n cap_cmim w=10u l=10u
 XR5P xb g5_p vss rppd w=0.5u l=38u b=0

@@ -9,7 +9,7 @@ CLOCK_PERIOD = 25e-9
 
 # State weights w_1..w_7 of the state-code law, tied to the weight pins
 # (from scripts/corner_table.py at tt: network phase against code in the whole analog circuit)
-WEIGHTS = [103, 156, 184, 201, 212, 223, 235]
+WEIGHTS = [100, 153, 185, 205, 218, 229, 240]
 
 # Node that every deck probes to show it sees the same mismatch draw
 DRAW_PROBE = "xdut.xcore.xap.xcore.xu1.vcm"
@@ -28,4 +28,4 @@ def weight_bits(weights=WEIGHTS):
     return [(w >> bit) & 1 for w in weights for bit in range(7, -1, -1)]
 
 # Reference-state code at typical, for the benches that run without the logic
-REFERENCE_CODE = 192
+REFERENCE_CODE = 202

@@ -62,11 +62,11 @@ def crossing(codes, phase, target):
     return None
 
 
-def main(out):
+def main(out, corners):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     rows = []
-    for corner in CORNERS:
+    for corner in corners:
         print(f"corner_table: sweeping {corner}", flush=True)
         codes, phase, gain = sweep(corner)
         points = {target: crossing(codes, phase, target) for target in [-90 - 22.5 * k for k in range(9)]}
@@ -87,4 +87,4 @@ def main(out):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/tables/corner_table.csv")
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/tables/corner_table.csv", sys.argv[2:] or list(CORNERS))

@@ -17,8 +17,9 @@ xdet ref_p ref_n sig_p sig_n strobe comp vdd 0 iblo ibrf detector
 
 .options method=gear reltol=1e-4
 .control
-let fails = 0
-let wrong = 0
+* count in shell variables, which survive the destroyed plots
+set fails = 0
+set wrong = 0
 foreach amp 17m 3m
   let ph = vector(6)
   let vd = vector(6)
@@ -33,14 +34,19 @@ foreach amp 17m 3m
     meas tran isup avg i(vsup) from=24n to=28n
     meas tran decision find v(comp) at=29.5n
     if length(dcavg) = 0
-      let fails = fails + 1
+      let count = $fails + 1
+      set fails = "$&count"
     end
     * check the decision against the sign of the filter output
     if ((dcavg > 0) & (decision < 0.5 * {vdd})) | ((dcavg < 0) & (decision > 0.5 * {vdd}))
-      let wrong = wrong + 1
+      let count = $wrong + 1
+      set wrong = "$&count"
     end
     let isup_ma = -isup * 1000
     echo "  phase $phase deg, amplitude $amp: dc = $&dcavg, decision $&decision V, supply $&isup_ma mA"
+    if ($phase = -90) & ($amp = 17m)
+      echo "detector_current_ma = $&isup_ma"
+    end
     let ph[k] = $phase
     let vd[k] = dcavg
     let k = k + 1
@@ -67,8 +73,7 @@ foreach amp 17m 3m
     echo "offset_m270_3mv_deg = $&off270"
   end
 end
-echo "detector_current_ma = $&isup_ma"
-echo "detector_wrong_decisions = $&wrong"
-echo "detector_failed_points = $&fails"
+echo "detector_wrong_decisions = $wrong"
+echo "detector_failed_points = $fails"
 .endc
 .end
