@@ -19,6 +19,7 @@ logic-test:
 	$(MAKE) -C tests/logic
 
 signoff: logic
+	@mkdir -p build
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "make: signoff run $$config"; \

@@ -78,14 +78,18 @@ def calibration(time, waves, start, vdd):
 
 
 def state_phases(time, waves, start, window, vdd):
-    phases, codes = [], []
+    phases, codes, drift = [], [], []
     for state in range(16):
         stop = start + (state + 1) * window - 1e-9
         amplitude, phase = measure.fourier(time, waves["out"], design.FREQUENCY, stop - SETTLED, stop)
         if amplitude <= 0:
             raise BenchError(f"no tone at the output in state {state}")
+        _, early = measure.fourier(time, waves["out"], design.FREQUENCY, stop - SETTLED, stop - SETTLED / 2)
+        _, late = measure.fourier(time, waves["out"], design.FREQUENCY, stop - SETTLED / 2, stop)
+        drift.append(abs(measure.wrap_deg(late - early)))
         phases.append(phase)
         codes.append((code_at(time, waves, stop, vdd), int(level_at(time, waves["invert"], stop) > vdd / 2)))
+    print(f"shifter: largest phase drift between the two halves of a window {max(drift):.2f} deg", flush=True)
     return phases, codes
 
 

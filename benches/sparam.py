@@ -24,7 +24,7 @@ def main():
     deck += [f"vdd vdd 0 {vdd}", "vstrobe strobe 0 0",
              "vp1 p1 0 dc 0 ac 1 portnum=1 z0=50", "cb1 p1 rf_in 100p",
              "vp2 p2 0 dc 0 portnum=2 z0=50", "cb2 p2 rf_out 100p"] + code_sources(vdd)
-    deck += [f"XDUT {CORE_PINS} 0 core_wrapper", ".control", "set wr_singlescale"]
+    deck += [f"XDUT {CORE_PINS} 0 core_wrapper", ".control"]
     settings = [(code, invert) for invert in (0, 1) for code in range(256)]
     for index, (code, invert) in enumerate(settings):
         deck += set_code(code, invert, vdd)

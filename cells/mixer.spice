@@ -39,8 +39,8 @@ XM5 if_p gq_p d_n vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u 
 XM6 if_n gq_n d_n vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 
 * loads, half the output resistance once two cells share the output
-XLP vdd if_p vss rppd w=0.5u l=23u b=0 $ 12 kOhm, 0.3 V drop
-XLN vdd if_n vss rppd w=0.5u l=23u b=0
+XLP vdd if_p vss rppd w=0.5u l=31u b=0 $ 16 kOhm, 0.36 V drop leaves the quad 0.1 V above saturation at ss_cold
+XLN vdd if_n vss rppd w=0.5u l=31u b=0
 XCI if_p if_n cap_cmim w=8u l=8u $ 4.8 GHz product suppressed before the filter
 Cw_if_p if_p vss 2f
 Cw_if_n if_n vss 2f

@@ -73,3 +73,125 @@ points used for sizing, at L = 0.13 um:
 
 The gate capacitance is 1.2 to 1.5 fF/um at every corner. The 0.6 to 0.7 V of Vgs at ss_cold is what
 makes the inductor unit's stack (PMOS load, gyrator device, tail) tight at 1.08 V.
+
+Tuning DAC and calibration windows
+----------------------------------
+
+The DAC sinks eight binary-weighted copies of a 0.59 uA unit (the 50 uA bias current over 85) plus
+an offset of four units that keeps the common-mode loops of every unit alive at code 0. The core's
+PMOS mirror hands each of the four units the whole DAC current, so the core draws four times the
+DAC current into twenty-one times that in each unit.
+
+``scripts/corner_table.py`` sweeps the DAC code in the analog core (bias, balun, network, buffer and
+detector, no logic) and reads the network's own phase from its input to its output at 2.4 GHz. The
+state weights come from the same sweep: w_k = 256 (c_k - c_90) / (c_270 - c_90), where c_k is the code
+at -90 - 22.5 k degrees.
+
+.. list-table:: Codes of the network phase at 2.4 GHz (``make tables``; a dash: not reached within 0 to 255)
+   :header-rows: 1
+
+   * - Corner
+     - code_90
+     - code_180
+     - code_270
+     - code_270 / code_90
+     - Weights w_1 to w_7
+     - Least network gain (dB)
+   * - tt
+     - 201.8
+     - 72.5
+     - 40.5
+     - 0.20
+     - 100 153 185 205 219 229 241
+     - -12.7
+   * - ss_cold
+     - \-
+     - 146.2
+     - 89.4
+     - \-
+     - \-
+     - -15.4
+   * - ss_hot
+     - \-
+     - 126.2
+     - 52.8
+     - \-
+     - \-
+     - -26.7
+   * - ff_cold
+     - 139.0
+     - 68.2
+     - 23.9
+     - 0.17
+     - 94 134 148 158 170 227 240
+     - -22.8
+
+The table shows the present design's main open fault. At both slow corners the network never
+reaches -90 degrees, so the -90 search ends on its upper bound and cal_error is asserted. The DAC
+current follows the constant-gm bias, which falls to 60 percent at ss_cold, and at ss_hot the units'
+internal common-mode loop runs out of headroom above 100 uA of tuning current. The spread of
+code_90 is therefore far more than the 2.0 times that a fixed -90 window allows, and closing the
+corners needs a larger DAC range together with more headroom in the unit.
+
+The weights tied to the weight pins are 100, 153, 185, 205, 218, 229 and 240 (the tt sweep of
+``scripts/corner_table.py`` before the last detector revision; the latest tt sweep gives 219 and 241
+for w_5 and w_7). The -270 window of the logic is 41/256 to 95/256 of code_90, and code_270/code_90
+is 0.20 at tt. The phase is far from affine in the code: the slope is near 3 degrees per code around
+-180 and below 0.5 degree per code near -90, so the weights carry the shape and the rounding of the
+state codes costs most in the middle states.
+
+Design failures
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The inductor unit latched into a state with its ports low and its internal nodes high at
+       power-up (transient at tt, 60 uA).
+     - The port and internal-node common modes were set only by matched PMOS loads and resistors to a
+       reference, so a small current mismatch through 5 to 20 kohm moved them by hundreds of mV.
+     - Two common-mode loops drive the PMOS load gates.
+   * - The unit's Q was 2 at low tuning current with 5 kohm common-mode resistors.
+     - The internal node's loss sets Q = w C R, independent of gm.
+     - Sense resistors of 20 kohm and a tracking cross-coupled pair on the internal nodes.
+   * - The network did not reach -90 degrees at code 255.
+     - Only a quarter of the DAC current reached each unit (the core mirror's diode had four shares),
+       and the tails fell out of saturation at high current.
+     - One share per unit, wider tails, common mode raised to 0.76 vdd, C1 lowered to 0.3 pF.
+   * - The whole-circuit operating point did not converge with the logic bridges present.
+     - Floating nodes between the bridges and the kit cells.
+     - ``rshunt = 1e-12 S`` on every node in the command benches.
+   * - One whole-circuit transient took 17 minutes.
+     - 2,300 time points per 20 ns at a relative tolerance of 1e-4.
+     - Relative tolerance 1e-3 in the transient only, which halves the time points.
+   * - The 180 degree step was 5 degrees off in the transient.
+     - The balun's select inverters took tens of ns to charge the 2 pF decoupling on the cascode
+       gates, longer than the state window.
+     - Inverters four times wider.
+   * - The bias core current fell 40 percent at ss_cold.
+     - The core ran in weak inversion, so its current followed temperature.
+     - Core device W/L lowered to 2.5 and the resistor re-tuned.
+   * - The bias took 720 ns to start at ss_cold.
+     - A capacitor on pb slowed the start-up kick.
+     - Capacitor removed, start-up device widened: 281 ns.
+   * - The balun tail had 12 mV of headroom at ss_cold.
+     - Replica bias too low for the cascodes.
+     - Replica resistor raised, cascodes widened.
+   * - The buffer gain collapsed at the ss corners.
+     - A cascode under the PMOS mirror diode had no headroom.
+     - Cascode removed.
+   * - A three-stage limiter gave 5 times gain at 2.4 GHz and the passive mixer's switches never
+       switched (0.07 mV per degree, both crossings 22 degrees late).
+     - Output pole of each stage near 2 to 3 GHz, Cgd Miller, 80 mV of LO at the gates.
+     - Five stages with cross-coupled gain boost, and two Gilbert cells with their ports swapped
+       into one load.
+   * - The comparator favoured its previous decision.
+     - The set-reset latch loaded the StrongARM outputs unevenly.
+     - Inverters between them and a NOR latch.
+   * - The first -90 trial code was 47 instead of 175.
+     - (96 + 255) >> 1 overflowed 8 bits in the logic.
+     - Wider constant expression.

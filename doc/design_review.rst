@@ -85,3 +85,39 @@ Review of the plan
      - degrades
      - cal_error on a window bound.
      - Logic testbench cases with comp stuck at 0 and at 1.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An untrimmed limiter offset can exceed the small network signal at the -90 degree code, so the
+       LO limiter never toggles and the search ends on a bound or a wrong code.
+     - blocks calibration in some parts
+     - Every limiter stage is AC-coupled, so the first stage's offset is not amplified. The remaining
+       offset is not yet simulated with mismatch draws or added to the calibration budget.
+     - Open: ``limiter_offset_budget`` in ``signoff/pending``. The ``shifter`` mismatch rows run the
+       detector untrimmed.
+   * - 2
+     - With the budgeted core current the units' peak RF current exceeds a third of their bias, and
+       steering signal away leaves S21 near -6 dB.
+     - blocks
+     - R0 raised from 50 to 150 ohm and C1 lowered to 0.3 pF, which raises the unit inductance and
+       lowers the unit currents for the same drive. S21 is +4.6 dB at tt in the worst state.
+     - ``shifter`` s21_min at tt. The current ratio itself is not measured yet:
+       ``unit_current_bench`` in ``signoff/pending``.
+   * - 3
+     - phase_rms and gain_rms can pass on the schematic core while the requirement is for the
+       extracted core.
+     - degrades
+     - Once the inductor core is drawn, the shifter bench takes phase_rms and gain_rms from the
+       extracted core and fails when that netlist is missing.
+     - Not built yet: ``extracted_core_shifter`` in ``signoff/pending``.

@@ -1,12 +1,12 @@
 * Phase detector for calibration
 .subckt detector ref_p ref_n sig_p sig_n strobe comp vdd vss ib_lo ib_rf
 
-* limiters
+* input amplifiers
 xlimref ref_p ref_n lo_p lo_n vdd vss ib_lo limiter
 xlimsig sig_p sig_n rf_p rf_n vdd vss ib_rf limiter
 
 * two mixers with swapped ports share one load
-* Both limiters then see the same load, and the delay difference between
+* Both amplifiers then see the same load, and the delay difference between
 * the LO and RF ports cancels in the sum.
 xmixa lo_p lo_n rf_p rf_n if_p if_n vdd vss ib_lo mixer
 xmixb rf_p rf_n lo_p lo_n if_p if_n vdd vss ib_rf mixer
