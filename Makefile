@@ -30,7 +30,8 @@ signoff: logic
 test: unit-tests logic-test signoff
 
 shifter: logic
-	signoff sim $(CONFIG) shifter --corner $(CORNER)
+	signoff sim $(CONFIG) shifter --corner $(CORNER) --samples 0
+	@grep -E "^shifter: (code_90|state)" build/signoff/phase_shifter.sim.shifter/spec/shifter/$(CORNER)/command.log
 
 tables:
 	$(PYTHON) scripts/gmid_tables.py build/tables/gmid.csv

@@ -189,6 +189,13 @@ Design failures
      - Output pole of each stage near 2 to 3 GHz, Cgd Miller, 80 mV of LO at the gates.
      - Five stages with cross-coupled gain boost, and two Gilbert cells with their ports swapped
        into one load.
+   * - In the whole circuit the detector crossed 10 degrees early at -90 and 30 degrees early at
+       -270, so calibration ended on the window bound.
+     - AM-to-PM conversion: the two partly limiting five-stage limiters delayed differently when the
+       network output was smaller than its input. The filtered output was exactly antisymmetric, so
+       it was not a DC offset.
+     - Linear three-stage limiters without cross-coupled pairs, higher mixer loads. Crossing offset
+       0.62 degree at tt, 2.9 at ss_cold, for ref at 25 mV and sig from 5 to 25 mV per side.
    * - The comparator favoured its previous decision.
      - The set-reset latch loaded the StrongARM outputs unevenly.
      - Inverters between them and a NOR latch.

@@ -27,8 +27,9 @@ Review of the plan
    * - R2
      - The mixer switches had at most 0.28 V of gate drive at ss_cold.
      - blocks
-     - LO AC-coupled onto gates biased at vg.
-     - Mixer development deck ``benches/blocks/mixer.sp``.
+     - The passive quad was replaced by two active (Gilbert) cells with AC-coupled ports, so no
+       switch needs gate overdrive.
+     - Detector development deck ``benches/blocks/detector.sp`` at tt, ss_cold and ff_cold.
    * - R3
      - The bridging units would carry DC between the balun load and the termination.
      - blocks
@@ -63,8 +64,11 @@ Review of the plan
    * - R9
      - A two-stage limiter reaches only 0.14 V.
      - blocks
-     - More limiter gain at 2.4 GHz.
-     - Detector development deck.
+     - The limiters are linear three-stage amplifiers (gain about 5) and the active mixers supply
+       the rest of the slope, because compression in the limiters moved the crossings with
+       amplitude. Slope 1.7 mV per degree at tt with the network output at 10 mV per side.
+     - Detector development deck ``benches/blocks/detector.sp``; the slope is below the planned
+       3 mV per degree.
    * - R10
      - A single-sided buffer leaves S21 near -3.2 dB.
      - blocks
