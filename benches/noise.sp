@@ -2,7 +2,8 @@
 .include netlists/allpass.spice
 .include netlists/detector.spice
 .include netlists/shifter_core.spice
-.options sparse method=gear reltol=1e-4
+* rshunt lets the operating point converge without the transient fallback
+.options sparse method=gear reltol=1e-4 rshunt=1e12
 
 vdd vdd 0 {vdd}
 vrf src 0 dc 0 ac 1

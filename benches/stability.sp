@@ -1,5 +1,6 @@
 * stability of the inductor unit and the output buffer
-.options method=gear reltol=1e-4
+* rshunt lets the operating point converge without the transient fallback
+.options method=gear reltol=1e-4 rshunt=1e12
 
 vdd vdd 0 {vdd}
 
