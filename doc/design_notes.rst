@@ -202,3 +202,37 @@ Design failures
    * - The first -90 trial code was 47 instead of 175.
      - (96 + 255) >> 1 overflowed 8 bits in the logic.
      - Wider constant expression.
+
+Whole-circuit bench
+-------------------
+
+The ``shifter`` bench releases reset 50 ns into a transient with a 40 MHz clock (100 ps edges) and a
+2.4 GHz tone of -25 dBm available from 50 ohm. The logic runs in ngspice through d_cosim and reaches
+cal_done 428 ns after reset release at tt. The bench then steps the state pins through all sixteen
+states, two clocks each, and takes each state's phase by Fourier analysis of the last 12 ns of its
+window. It reads code_90 as the state-0 code and code_270 from the code bus in the clock before
+cal_done, where the logic shows it. The small-signal deck then runs the analog core without the
+logic at the sixteen state codes and both calibration codes (S-parameters over 2.3 to 2.5 GHz and
+the network's own phase at 2.4 GHz).
+
+Both decks place the analog core first under the same hierarchy, so a mismatch seed reaches the same
+devices in both. The bench prints the DC level of a unit's common-mode reference from each deck and
+fails when they differ by more than 1 mV. In the tt run they agreed within 0.04 mV.
+
+One typical run takes 11 minutes 40 seconds on one core (measured with ``make shifter``). The first
+run took 17 minutes for the transient alone at a relative tolerance of 1e-4. The bench is given 25
+minutes, and the whole sign-off run took 20 minutes on 8 cores.
+
+Unit stability at low tuning current
+------------------------------------
+
+mu of the unit as a two-port dips below 1 between 0.1 and 0.3 GHz at low tuning current (0.999 at
+tt with 2.4 uA, 0.909 at ss_cold), while it is 1.12 at 153 uA. Three attempts, each run with the
+stability deck at tt:
+
+1. The common-mode loops' dominant-pole capacitors doubled (216 fF): mu fell to 0.995.
+2. The same capacitors reduced to 13.5 fF and 24 fF: mu fell to 0.994.
+3. The cross-coupled pair's tail halved: mu at 10 uA fell from 0.994 to 0.991.
+
+Since neither the loops' speed nor the negative conductance is the cause, the dip most likely comes
+from the gyrator's non-reciprocal ports seen single-ended at low gm. The row stays open.

@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Results table of the README from a sign-off run's values.csv."""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+
+
+def main(values):
+    limits = tomllib.loads((ROOT / "signoff/phase_shifter.limits.toml").read_text())
+    upper = {spec["name"]: "max" in spec for spec in limits["spec"]}
+    found = {}
+    for row in csv.DictReader(open(values)):
+        where = "mismatch" if "sample" in row["where"] else row["where"]
+        value = float(row["value"])
+        key = (row["row"], where)
+        worse = value > found.get(key, value) if upper.get(row["row"], True) else value < found.get(key, value)
+        if key not in found or worse:
+            found[key] = value
+    print("| Row | Limit | tt | ss_cold | ss_hot | ff_cold | 8 mismatch samples (worst) |")
+    print("|---|---|---|---|---|---|---|")
+    for spec in limits["spec"]:
+        bound = f"at most {spec['max']:g}" if "max" in spec else f"at least {spec['min']:g}"
+        unit = spec.get("unit", "")
+        cells = []
+        for where in CORNERS + ["mismatch"]:
+            value = found.get((spec["name"], where))
+            cells.append("" if value is None else f"{value:.3g}")
+        if not any(cells):
+            cells[0] = "not measured"
+        stretch = " (stretch)" if spec.get("stretch") else ""
+        print(f"| {spec['name']}{stretch} | {bound} {unit} | " + " | ".join(cells) + " |")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/phase_shifter/spec/values.csv")
