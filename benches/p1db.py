@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from fenbeam import design, measure  # noqa: E402
-from fenbeam.bench import (CORE_PINS, BenchError, code_sources, core_wrapper, environment, preamble,  # noqa: E402
+from fenbeam.bench import (CORE_PINS, BenchError, code_sources, core_wrapper, environment, guarded, preamble,  # noqa: E402
                            read_table, run, set_code)
 
 POWERS_DBM = list(range(-35, 1, 1))
@@ -46,8 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError) as error:
-        print(f"p1db: {error}", file=sys.stderr)
-        sys.exit(1)
+    guarded("p1db", main)

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from fenbeam import design, measure  # noqa: E402
-from fenbeam.bench import (CORE_PINS, BenchError, core_wrapper, code_sources, echoed, environment,  # noqa: E402
+from fenbeam.bench import (CORE_PINS, BenchError, core_wrapper, code_sources, echoed, environment, guarded,  # noqa: E402
                            preamble, read_table, run, set_code)
 
 RELEASE = 50e-9
@@ -173,8 +173,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError) as error:
-        print(f"shifter: {error}", file=sys.stderr)
-        sys.exit(1)
+    guarded("shifter", main)

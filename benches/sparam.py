@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from fenbeam import design, measure  # noqa: E402
-from fenbeam.bench import (CORE_PINS, BenchError, code_sources, core_wrapper, echoed, environment,  # noqa: E402
+from fenbeam.bench import (CORE_PINS, BenchError, code_sources, core_wrapper, echoed, environment, guarded,  # noqa: E402
                            preamble, read_table, run, set_code)
 
 BAND_POINTS = 5
@@ -56,8 +56,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError) as error:
-        print(f"sparam: {error}", file=sys.stderr)
-        sys.exit(1)
+    guarded("sparam", main)

@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -101,3 +102,12 @@ def core_wrapper():
     return [f".subckt core_wrapper {CORE_PINS} vss",
             f"XCORE {CORE_PINS} vss shifter_core",
             ".ends core_wrapper"]
+
+
+def guarded(name, main):
+    """Run a bench's main; any failure ends it with a message and a non-zero exit, never a figure."""
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -143,13 +143,13 @@ module cal_logic #(
                     phase <= SEARCH_90;
                 end
 
-                SEARCH_90: begin
+                SEARCH_90, SEARCH_270: begin
                     if (step != 0) begin
                         low <= next_low;
                         high <= next_high;
                         code <= 8'((9'(next_low) + 9'(next_high)) >> 1);
                         step <= step - 3'd1;
-                    end else begin
+                    end else if (phase == SEARCH_90) begin
                         // Start the -270 search at the same edge
                         code_90 <= next_low;
                         if (next_low == CODE90_LOW[7:0] || next_low == 8'd255)
@@ -159,15 +159,6 @@ module cal_logic #(
                         code <= 8'((9'(window_low) + 9'(window_high)) >> 1);
                         step <= 3'd5;
                         phase <= SEARCH_270;
-                    end
-                end
-
-                SEARCH_270: begin
-                    if (step != 0) begin
-                        low <= next_low;
-                        high <= next_high;
-                        code <= 8'((9'(next_low) + 9'(next_high)) >> 1);
-                        step <= step - 3'd1;
                     end else begin
                         // Show the found code for one clock so that benches can read it back
                         code_270 <= next_low;
