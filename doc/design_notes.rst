@@ -221,13 +221,13 @@ fails when they differ by more than 1 mV. In the tt run they agreed within 0.04 
 
 One typical run takes 11 minutes 40 seconds on one core (measured with ``make shifter``). The first
 run took 17 minutes for the transient alone at a relative tolerance of 1e-4. The bench is given 25
-minutes, and the whole sign-off run took 20 minutes on 8 cores.
+minutes, and the whole sign-off run of ``.ci/run`` took 22 minutes on 8 cores.
 
 Unit stability at low tuning current
 ------------------------------------
 
 mu of the unit as a two-port dips below 1 between 0.1 and 0.3 GHz at low tuning current (0.999 at
-tt with 2.4 uA, 0.909 at ss_cold), while it is 1.12 at 153 uA. Three attempts, each run with the
+tt with 2.4 uA, 0.998 at ss_cold), while it is 1.12 at 153 uA. Three attempts, each run with the
 stability deck at tt:
 
 1. The common-mode loops' dominant-pole capacitors doubled (216 fF): mu fell to 0.995.
@@ -236,3 +236,13 @@ stability deck at tt:
 
 Since neither the loops' speed nor the negative conductance is the cause, the dip most likely comes
 from the gyrator's non-reciprocal ports seen single-ended at low gm. The row stays open.
+
+Calibration under mismatch
+--------------------------
+
+In the fixed-seed mismatch run (8 samples at tt, ``.ci/run``) cal_time holds at 428 ns, but in four
+samples the -90 search ends on its upper bound (code 255) with cal_error asserted, and cal_m90 reaches
+8.5 degrees. At tt code_90 is 216, where the network phase moves by only 0.3 degree per code, so the
+detector's untrimmed offsets (slope 1.7 mV per degree) move the crossing by tens of codes. Moving
+code_90 down to the steep middle of the range needs more DAC current per code, which the power row
+cannot take at present (22.7 mW at code 255 against 24 mW). Both are for the corner closure.

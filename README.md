@@ -18,8 +18,9 @@ those two codes. There are no coils.
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/phase_shifter.toml` on 8 cores (20
-minutes), every block as a schematic with estimated wire loads; nothing is drawn or extracted yet.
+The figures below come from one whole `signoff run signoff/phase_shifter.toml`, run by `.ci/run` on a
+clean clone with 8 cores (22 minutes), every block as a schematic with estimated wire loads; nothing is
+drawn or extracted yet. The run ended `SIGNOFF OPEN`.
 `scripts/results_table.py` makes the table from that run's `spec/values.csv`. Only function_tt is
 required at this stage. Every row that is not met stands in `signoff/pending` with its reason.
 
@@ -42,7 +43,7 @@ required at this stage. Every row that is not met stands in `signoff/pending` wi
 | p1db (stretch) | at least -16 dBm | -16.1 |  |  |  |  |
 | noise_figure (stretch) | at most 16 dB | 18.5 |  |  |  |  |
 | model_agreement | at most 1.5 deg | not measured |  |  |  |  |
-| inductor_stability | at least 1  | 0.999 | 0.909 | 0.999 | 0.999 |  |
+| inductor_stability | at least 1  | 0.999 | 0.998 | 0.999 | 0.999 |  |
 | buffer_stability | at least 1  | 1.11 | 1.17 | 1.18 | 1.07 |  |
 | bias_startup | at most 1000 ns | 20.5 | 282 | 34.5 | 15.5 |  |
 | logic_bench | at most 0  | 0 |  |  |  |  |
