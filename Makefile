@@ -37,7 +37,10 @@ tables:
 	$(PYTHON) scripts/gmid_tables.py build/tables/gmid.csv
 	$(PYTHON) scripts/corner_table.py build/tables/corner_table.csv
 
-detector-bench mixer-bench comparator-bench unit-bench: %-bench:
+unit-bench:
+	scripts/devsim ff_cold benches/blocks/unit.sp build/blocks/unit.ff_cold
+
+detector-bench mixer-bench comparator-bench: %-bench:
 	@for corner in tt ss_cold ss_hot ff_cold; do \
 	  echo "make: $* bench at $$corner"; \
 	  scripts/devsim $$corner benches/blocks/$*.sp build/blocks/$*.$$corner || exit 1; \

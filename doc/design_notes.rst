@@ -246,3 +246,42 @@ samples the -90 search ends on its upper bound (code 255) with cal_error asserte
 detector's untrimmed offsets (slope 1.7 mV per degree) move the crossing by tens of codes. Moving
 code_90 down to the steep middle of the range needs more DAC current per code, which the power row
 cannot take at present (22.7 mW at code 255 against 24 mW). Both are for the corner closure.
+
+Unit current at real drive
+--------------------------
+
+``make unit-bench`` runs the analog core at ff_cold with the -25 dBm tone and the DAC at code 24 (the
+-270 degree code of the corner table there) and compares the peak RF drain current of the forward and
+return devices of a bridging and a shunt unit with their bias. The worst ratio is 0.67, in the shunt
+unit's return device, against the one third that keeps the inductance independent of the drive.
+The bridging unit's forward device is at 0.24. Lowering the drive into the network, or raising the
+unit currents at the -270 degree end, is left for the corner closure.
+
+Open items from the block decks
+-------------------------------
+
+These were seen in the development decks of ``benches/blocks`` and are not yet rows of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Seen
+     - Deck
+   * - buffer
+     - Voltage gain 0.79 at ss_cold and 0.97 at ss_hot (1.53 at tt), S22 -9.3 and -8.7 dB there,
+       input capacitance 101.5 fF per side at ff_cold.
+     - ``benches/blocks/buffer.sp``
+   * - balun
+     - The common-gate device is 28 mV above saturation at ss_hot.
+     - ``benches/blocks/balun.sp``
+   * - detector
+     - Crossing offset 2.9 degrees at ss_cold with the network output at 5 mV per side, 4.0 with the
+       amplitudes swapped; slope 1.73 mV per degree at tt against the planned 3.
+     - ``benches/blocks/detector.sp``
+   * - rc_filter
+     - Settling after the last mixer load change not run again (about 4 ns time constant by hand).
+     - ``benches/blocks/mixer_filter_step.sp``
+   * - comparator
+     - Offset estimated by Pelgrom's law (about 2 mV one sigma), not simulated with mismatch draws.
+     - ``benches/blocks/comparator.sp``

@@ -22,8 +22,8 @@ Review of the plan
        the drive.
      - blocks
      - Drive lowered to -25 dBm. R0 raised so that the unit currents at the same drive fall.
-     - ``shifter`` function against phase_rms at tt. The unit current bench at ff_cold is not
-       built yet.
+     - ``make unit-bench`` (``benches/blocks/unit.sp``) at ff_cold and the -270 degree code: the
+       peak RF current is 0.67 of the device bias, so the rule is still open.
    * - R2
      - The mixer switches had at most 0.28 V of gate drive at ss_cold.
      - blocks
@@ -116,8 +116,8 @@ Second reading of the plan
      - blocks
      - R0 raised from 50 to 150 ohm and C1 lowered to 0.3 pF, which raises the unit inductance and
        lowers the unit currents for the same drive. S21 is +4.6 dB at tt in the worst state.
-     - ``shifter`` s21_min at tt. The current ratio itself is not measured yet:
-       ``unit_current_bench`` in ``signoff/pending``.
+     - ``shifter`` s21_min at tt. The current ratio is 0.67 at ff_cold (``make unit-bench``), still
+       over one third: ``unit_current_ratio`` in ``signoff/pending``.
    * - 3
      - phase_rms and gain_rms can pass on the schematic core while the requirement is for the
        extracted core.
