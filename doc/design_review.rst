@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by reading and hand calculation, and a second set of
-cases was read against the plan later. Each fault below is entered with the run or test that
-covers it now. A case that no run covers yet says so, and its part stands in ``signoff/pending``.
+The faults below were found in the plan before circuit work, by reading and hand calculation, and
+a second set of cases was found later by reading the plan. Each fault is entered with the run or
+test that covers it now. A case that no run covers yet says so, and its part stands in ``signoff/pending``.
 
 Review of the plan
 ------------------
