@@ -7,8 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from fenbeam import design, measure  # noqa: E402
-from fenbeam.bench import (CORE_PINS, BenchError, code_sources, core_wrapper, environment, guarded, preamble,  # noqa: E402
-                           read_table, run, set_code)
+from fenbeam.bench import BenchError, core_deck, environment, guarded, read_table, run, set_code  # noqa: E402
 
 POWERS_DBM = list(range(-35, 1, 1))
 STOP = 12e-9
@@ -23,11 +22,9 @@ def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
-    deck = preamble(env, "* p1db") + core_wrapper()
-    deck += [f"vdd vdd 0 {vdd}", "vstrobe strobe 0 0",
-             f"vrf src 0 dc 0 sin(0 {emf(POWERS_DBM[0])} {design.FREQUENCY})", "rsrc src rf_in 50",
-             "cblock rf_out load 100p", "rload load 0 50"] + code_sources(vdd)
-    deck += [f"XDUT {CORE_PINS} 0 core_wrapper", ".control"] + set_code(design.REFERENCE_CODE, 0, vdd)
+    source = [f"vrf src 0 dc 0 sin(0 {emf(POWERS_DBM[0])} {design.FREQUENCY})", "rsrc src rf_in 50",
+              "cblock rf_out load 100p", "rload load 0 50"]
+    deck = core_deck(env, "* p1db", vdd, source) + set_code(design.REFERENCE_CODE, 0, vdd)
     for index, power in enumerate(POWERS_DBM):
         deck += [f"alter @vrf[sin] = [ 0 {emf(power):.6g} {design.FREQUENCY} ]",
                  f"tran 10p {STOP} 0 10p", f"wrdata out{index}.txt v(load)", "destroy all"]

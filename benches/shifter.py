@@ -10,8 +10,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from fenbeam import design, measure  # noqa: E402
-from fenbeam.bench import (CORE_PINS, BenchError, core_wrapper, code_sources, echoed, environment, guarded,  # noqa: E402
-                           preamble, read_table, run, set_code)
+from fenbeam.bench import (SP_PORTS, BenchError, core_deck, echoed, environment, guarded, preamble,  # noqa: E402
+                           read_table, run, set_code)
 
 RELEASE = 50e-9
 CAL_CLOCKS = 20
@@ -95,12 +95,8 @@ def state_phases(time, waves, start, window, vdd):
 
 def small_signal(env, folder, vdd, settings):
     """S-parameters of the analog part at fixed codes, and the network's own phase at 2.4 GHz."""
-    deck = preamble(env, "* shifter small signal") + core_wrapper()
-    deck += [f"vdd vdd 0 {vdd}", "vstrobe strobe 0 0",
-             "vp1 p1 0 dc 0 ac 1 portnum=1 z0=50", "cb1 p1 rf_in 100p",
-             "vp2 p2 0 dc 0 portnum=2 z0=50", "cb2 p2 rf_out 100p"] + code_sources(vdd)
-    deck += [f"XDUT {CORE_PINS} 0 core_wrapper",
-             ".control", "op", f"let probe = v({design.DRAW_PROBE})", "echo \"probe = $&probe\""]
+    deck = core_deck(env, "* shifter small signal", vdd, SP_PORTS)
+    deck += ["op", f"let probe = v({design.DRAW_PROBE})", "echo \"probe = $&probe\""]
     for index, (code, invert) in enumerate(settings):
         deck += set_code(code, invert, vdd)
         deck += [f"sp lin {POINTS} {design.BAND[0]} {design.BAND[1]}",

@@ -8,8 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from fenbeam import design, measure  # noqa: E402
-from fenbeam.bench import (CORE_PINS, BenchError, code_sources, core_wrapper, echoed, environment, guarded,  # noqa: E402
-                           preamble, read_table, run, set_code)
+from fenbeam.bench import (SP_PORTS, BenchError, core_deck, echoed, environment, guarded,  # noqa: E402
+                           read_table, run, set_code)
 
 BAND_POINTS = 5
 WIDE_POINTS = 41
@@ -20,11 +20,7 @@ def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
-    deck = preamble(env, "* sparam") + core_wrapper()
-    deck += [f"vdd vdd 0 {vdd}", "vstrobe strobe 0 0",
-             "vp1 p1 0 dc 0 ac 1 portnum=1 z0=50", "cb1 p1 rf_in 100p",
-             "vp2 p2 0 dc 0 portnum=2 z0=50", "cb2 p2 rf_out 100p"] + code_sources(vdd)
-    deck += [f"XDUT {CORE_PINS} 0 core_wrapper", ".control"]
+    deck = core_deck(env, "* sparam", vdd, SP_PORTS)
     settings = [(code, invert) for invert in (0, 1) for code in range(256)]
     for index, (code, invert) in enumerate(settings):
         deck += set_code(code, invert, vdd)

@@ -104,6 +104,17 @@ def core_wrapper():
             ".ends core_wrapper"]
 
 
+SP_PORTS = ["vp1 p1 0 dc 0 ac 1 portnum=1 z0=50", "cb1 p1 rf_in 100p",
+            "vp2 p2 0 dc 0 portnum=2 z0=50", "cb2 p2 rf_out 100p"]
+
+
+def core_deck(env, title, vdd, stimulus):
+    """Head of a deck of the analog core with DC code pins, up to and including .control."""
+    deck = preamble(env, title) + core_wrapper()
+    deck += [f"vdd vdd 0 {vdd}", "vstrobe strobe 0 0"] + stimulus + code_sources(vdd)
+    return deck + [f"XDUT {CORE_PINS} 0 core_wrapper", ".control"]
+
+
 def guarded(name, main):
     """Run a bench's main; any failure ends it with a message and a non-zero exit, never a figure."""
     try:
