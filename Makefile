@@ -2,15 +2,24 @@
 CONFIG := signoff/phase_shifter.toml
 PYTHON ?= python3
 CORNER ?= tt
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all logic test unit-tests logic-test signoff shifter tables detector-bench mixer-bench comparator-bench unit-bench clean
+.PHONY: all logic layout layout-png test unit-tests logic-test signoff shifter tables detector-bench mixer-bench comparator-bench unit-bench clean
 
-all: logic
+all: logic layout
 
 logic: build/rtl/cal_logic.vvp
 
 build/rtl/cal_logic.vvp: rtl/cal_logic.sv scripts/build_logic.sh
 	bash scripts/build_logic.sh
+
+layout: build/gds/inductor_core.gds
+
+build/gds/inductor_core.gds: scripts/layout_core.py cells/inductor_unit.spice cells/inductor_core.spice
+	$(KLAYOUT) scripts/layout_core.py
+
+layout-png: layout
+	$(KLAYOUT) scripts/layout_png.py
 
 unit-tests:
 	$(PYTHON) -m pytest -q tests/python
@@ -18,7 +27,7 @@ unit-tests:
 logic-test:
 	$(MAKE) -C tests/logic
 
-signoff: logic
+signoff: logic layout
 	@mkdir -p build
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -29,7 +38,7 @@ signoff: logic
 
 test: unit-tests logic-test signoff
 
-shifter: logic
+shifter: logic layout
 	signoff sim $(CONFIG) shifter --corner $(CORNER) --samples 0
 	@grep -E "^shifter: (code_90|state)" build/signoff/phase_shifter.sim.shifter/spec/shifter/$(CORNER)/command.log
 
@@ -40,11 +49,14 @@ tables:
 unit-bench:
 	scripts/devsim ff_cold benches/blocks/unit.sp build/blocks/unit.ff_cold
 
-detector-bench mixer-bench comparator-bench: %-bench:
+detector-bench detector_step-bench mixer-bench comparator-bench: %-bench:
 	@for corner in tt ss_cold ss_hot ff_cold; do \
 	  echo "make: $* bench at $$corner"; \
 	  scripts/devsim $$corner benches/blocks/$*.sp build/blocks/$*.$$corner || exit 1; \
 	done
+
+detector-offset:
+	$(PYTHON) benches/blocks/detector_offset.py tt 16
 
 clean:
 	rm -rf build

@@ -17,6 +17,7 @@ RELEASE = 50e-9
 CAL_CLOCKS = 20
 STATE_CLOCKS = 2
 SETTLED = 12e-9
+SLIDE = 5 / design.FREQUENCY
 POINTS = 21
 
 
@@ -77,8 +78,23 @@ def calibration(time, waves, start, vdd):
     return done_at - RELEASE
 
 
+def switching_time(time, out, step_at, stop, final):
+    """Time from the state pins' step until the phase stays within 1 degree of its final value."""
+    starts = np.arange(step_at, stop - SLIDE, SLIDE / 4)
+    settled_from = None
+    for begin in starts:
+        _, phase = measure.fourier(time, out, design.FREQUENCY, begin, begin + SLIDE)
+        if abs(measure.wrap_deg(phase - final)) > 1.0:
+            settled_from = None
+        elif settled_from is None:
+            settled_from = begin
+    if settled_from is None:
+        raise BenchError("the phase never settles within 1 degree inside its window")
+    return settled_from - step_at
+
+
 def state_phases(time, waves, start, window, vdd):
-    phases, codes, drift = [], [], []
+    phases, codes, drift, switching = [], [], [], []
     for state in range(16):
         stop = start + (state + 1) * window - 1e-9
         amplitude, phase = measure.fourier(time, waves["out"], design.FREQUENCY, stop - SETTLED, stop)
@@ -87,9 +103,14 @@ def state_phases(time, waves, start, window, vdd):
         _, early = measure.fourier(time, waves["out"], design.FREQUENCY, stop - SETTLED, stop - SETTLED / 2)
         _, late = measure.fourier(time, waves["out"], design.FREQUENCY, stop - SETTLED / 2, stop)
         drift.append(abs(measure.wrap_deg(late - early)))
+        if state:
+            step_at = start + state * window + design.CLOCK_PERIOD / 4
+            switching.append(switching_time(time, waves["out"], step_at, stop, phase))
         phases.append(phase)
         codes.append((code_at(time, waves, stop, vdd), int(level_at(time, waves["invert"], stop) > vdd / 2)))
     print(f"shifter: largest phase drift between the two halves of a window {max(drift):.2f} deg", flush=True)
+    print(f"shifter: switching time to within 1 deg of the final phase {max(switching) * 1e9:.1f} ns worst, "
+          f"{np.median(switching) * 1e9:.1f} ns median (from the state pins' step, logic clock included)", flush=True)
     return phases, codes
 
 

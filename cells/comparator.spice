@@ -1,10 +1,22 @@
 * StrongARM comparator with set-reset latch
-.subckt comparator dc_p dc_n strobe comp vdd vss
+.subckt comparator dc_p dc_n strobe comp vdd vss ibias
+
+* DC preamplifier
+* A gain of about 5 ahead of the latch divides the latch offset and raises the slope the
+* latch sees. The pair runs in weak inversion, so its gain follows the PTAT-like bias.
+XMPT ptail ibias vss vss sg13_lv_nmos w=1.6u l=0.26u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u $ 20 uA from the 50 uA diode
+XMP1 pa_n dc_p ptail vss sg13_lv_nmos w=24u l=1u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u $ wide for gm/ID near the weak inversion limit, 1.1 mV pair offset
+XMP2 pa_p dc_n ptail vss sg13_lv_nmos w=24u l=1u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
+XRPP vdd pa_p vss rppd w=0.5u l=60u b=0 $ 31 kOhm, latch slope of 3 mV/deg at ss_cold, pa still 0.65 V at ff_hot
+XRPN vdd pa_n vss rppd w=0.5u l=60u b=0
+Cw_ptail ptail vss 2f
+Cw_pa_p pa_p vss 2f
+Cw_pa_n pa_n vss 2f
 
 * NMOS input pair, inputs rest a few hundred mV below vdd
 XMT tail strobe vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ tail switch, sets the current
-XM1 p1 dc_p tail vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ 2 um2 each for about 2 mV pair offset
-XM2 p2 dc_n tail vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XM1 p1 pa_p tail vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ 2 um2 each, 4 mV pair offset divided by the preamplifier
+XM2 p2 pa_n tail vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 Cw_tail tail vss 1f
 Cw_p1 p1 vss 1f
 Cw_p2 p2 vss 1f

@@ -2,7 +2,7 @@
 .subckt dac code7 code6 code5 code4 code3 code2 code1 code0 iout vdd vss iunit
 
 * reference, 111 unit devices
-XMR iunit iunit vss vss sg13_lv_nmos w=0.5u l=1u ng=1 m=85 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 50 uA in, LSB near 0.59 uA
+XMR iunit iunit vss vss sg13_lv_nmos w=0.5u l=1u ng=1 m=44 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; replica current over 44, code_90 near 180 at tt with the extracted core
 Cw_ref iunit vss 5f
 
 * binary-weighted sinks and their switches

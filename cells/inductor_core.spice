@@ -15,6 +15,4 @@ XU2 p2 q2 t2 vdd vss inductor_unit
 XU3 p3 q3 t3 vdd vss inductor_unit
 XU4 p4 q4 t4 vdd vss inductor_unit
 
-* wire estimates
-Cw_itune itune vss 10f
 .ends inductor_core

@@ -27,8 +27,10 @@ Cw_gr_p gr_p vss 2f
 Cw_gr_n gr_n vss 2f
 
 * RF pair
-XM1 d_p gr_p tail vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ 6 uA/um, saturates near 0.15 V
-XM2 d_n gr_n tail vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* At 3 um the pair's delay moves with its drive about as much as the quad's does in the
+* other cell, with the opposite sign, so the swapped cells keep the crossing at small signal.
+XM1 d_p gr_p tail vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ 8 uA/um
+XM2 d_n gr_n tail vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
 Cw_d_p d_p vss 2f
 Cw_d_n d_n vss 2f
 
@@ -38,10 +40,20 @@ XM4 if_p gq_n d_p vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u 
 XM5 if_p gq_p d_n vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XM6 if_n gq_n d_n vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 
-* loads, half the output resistance once two cells share the output
-XLP vdd if_p vss rppd w=0.5u l=31u b=0 $ 16 kOhm, 0.36 V drop leaves the quad 0.1 V above saturation at ss_cold
-XLN vdd if_n vss rppd w=0.5u l=31u b=0
-XCI if_p if_n cap_cmim w=8u l=8u $ 4.8 GHz product suppressed before the filter
-Cw_if_p if_p vss 2f
-Cw_if_n if_n vss 2f
+* bleed bias
+XMPB pb ibias vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 6.25 uA
+XMPD pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Cw_pb pb vss 2f
+
+* loads
+* The PMOS sources carry three quarters of the quad current, so the resistors can be three
+* times larger for the same drop. The quad's own output resistance (about 48 kOhm per device
+* at L = 0.13 um) then sets most of the DC gain.
+XMBP if_p pb vdd vdd sg13_lv_pmos w=12u l=1u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u $ 18.75 uA, three diode units
+XMBN if_n pb vdd vdd sg13_lv_pmos w=12u l=1u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
+XLP vdd if_p vss rppd w=0.5u l=93u b=0 $ 48 kOhm, 0.3 V drop
+XLN vdd if_n vss rppd w=0.5u l=93u b=0
+XCI if_p if_n cap_cmim w=6u l=6u $ 4.8 GHz product suppressed before the filter
+Cw_if_p if_p vss 3f
+Cw_if_n if_n vss 3f
 .ends mixer

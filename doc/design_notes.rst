@@ -8,16 +8,17 @@ Every figure names the run that made it.
 Network impedance
 -----------------
 
-The all-pass network runs at a higher impedance than the 50 ohm of the plan. At R0 = 50 ohm the
--90 degree point needs 1.4 nH per side, which takes about 0.45 mA in each gyrator device of this kit
-and about 12 mA for the four units at full scale. The units' internal node capacitance is near 35 fF
-(gate of the return transconductor, drains of the forward one and of the loads), so L = C/gm^2 sets
-the current, not the device size. The series capacitors are 0.3 pF, so the -90 degree point sits at
-2L = 11 nH per unit and the -270 degree point at 2L = 77 nH. The network's image impedance is then
-about 200 ohm. The balun loads and the buffer termination are R0 = 150 ohm per side. With 100 ohm the network's
-own gain fell to -15 dB near the -270 degree code (``scripts/corner_table.py`` at tt); at 150 ohm it is
--3 to -12 dB and S21 of the whole circuit is +2 to +8 dB over the codes (development sweep of the
-network in the analog core, no detector).
+The all-pass network runs at R0 = 120 ohm per side with C1 = 0.375 pF. The first circuit used
+150 ohm and 0.3 pF, where the network's image impedance (about 200 ohm) and node capacitance near
+1.1 C1 spread the states over the band. A larger R0 C1 lowers the band phase error of the network
+and raises its gain error toward the band edges. R0 = 120 ohm was chosen from the range of 100 to
+150 ohm together with the buffer, which keeps S21 at least -3 dB at every corner where the network
+calibrates (-1.5 dB at tt, shifter bench with the extracted core). At 100 ohm the balun's fixed gm
+gave about 1.5 dB less.
+
+The balun loads are realised as 300 ohm differential plus 600 ohm drain loads, and the buffer
+terminates the network with 240 ohm differential. The -90 degree point needs 8 to 9 nH per side at
+every node loading, so the node capacitance sets the unit current more than the device sizes do.
 
 Inductor unit
 -------------
@@ -33,7 +34,41 @@ headroom for a tail at 1.08 V and -40 C.
 
 Each of the four high-impedance nodes needs its common mode defined. Two small common-mode loops
 (a five-transistor amplifier each, with a MIM capacitor as the dominant pole) drive the PMOS load
-gates, one for the ports and one for the internal nodes, to a reference of 0.76 vdd.
+gates, one for the ports and one for the internal nodes, to a reference of 0.76 vdd. Each loop
+capacitor has a 10 kohm resistor in series, and each amplifier tail is one mirror unit.
+
+The tail of each unit is a mirror of its diode ``XMD`` (one unit of 16 um at L = 0.26 um). The
+shares are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Units
+     - Reason
+   * - Forward pair tail ``XMT1``
+     - 6
+     - gm1 of L = C/(gm1 gm2)
+   * - Return pair tail ``XMT2``
+     - 10
+     - The return pair carries the port's RF current, so it takes the larger share.
+   * - Negative-conductance tail ``XMT3``
+     - 1.75
+     - Just short of the internal nodes' loss at ff_cold
+   * - Loop amplifier tails ``XMQX5``, ``XMQA5``
+     - 1 each
+     - Loop bandwidth at code 255 at ss_hot
+
+A unit therefore draws 19.75 times the DAC current. The inductance of one unit at 60 uA of tuning
+current is about 16 nH with a Q near 7 at tt and near 5 at ss_hot (schematic unit, small-signal deck
+in development). The tail mirror's ratio falls by 16 to 20 percent at ss_cold, where the tails have
+little Vds left; this is included in every corner figure below.
+
+The common-mode loops set the unit's stability (see Unit stability). In common mode the gyrator's
+loop is positive, because the crossing of the return pair does not act on a common-mode signal:
+a rising port lowers x and y through the forward pair's tail capacitance, which lowers the return
+current and lets the port rise further. Only the port loop opposes this, so a loop with too little
+phase at its crossover shows a negative port conductance.
 
 gm/ID tables
 ------------
@@ -77,68 +112,194 @@ makes the inductor unit's stack (PMOS load, gyrator device, tail) tight at 1.08 
 Tuning DAC and calibration windows
 ----------------------------------
 
-The DAC sinks eight binary-weighted copies of a 0.59 uA unit (the 50 uA bias current over 85) plus
-an offset of four units that keeps the common-mode loops of every unit alive at code 0. The core's
-PMOS mirror hands each of the four units the whole DAC current, so the core draws four times the
-DAC current into twenty-one times that in each unit.
+The DAC sinks eight binary-weighted copies of a unit current plus an offset of four units that keeps
+the common-mode loops of every unit alive at code 0. Its reference is a replica constant-gm core in
+the bias cell whose 1x device is a 2 um slice of the gyrator device at the same current density, so
+that the units' gm would follow 1/Rr and not the threshold or mobility. The unit current is the
+replica current over 44 (``XMR``), set so that code_90 is near 180 at tt with the extracted core.
+The core's PMOS mirror hands each of the four units the whole DAC current.
 
 ``scripts/corner_table.py`` sweeps the DAC code in the analog core (bias, balun, network, buffer and
-detector, no logic) and reads the network's own phase from its input to its output at 2.4 GHz. The
-state weights come from the same sweep: w_k = 256 (c_k - c_90) / (c_270 - c_90), where c_k is the code
-at -90 - 22.5 k degrees.
+detector, no logic) and reads at 2.4 GHz the S21 phase of the whole core relative to the -90 degree
+code, the network's own in-to-out phase and the gain. The state weights come from the S21 phase:
+w_k = 256 (c_k - c_90) / (c_270 - c_90), where c_k is the code at -90 - 22.5 k degrees. The network
+phase gives the weights that the first circuit used; they differ from the S21 weights by up to 12
+at ff_cold, because the balun output's phase moves with the code.
 
-.. list-table:: Codes of the network phase at 2.4 GHz (``make tables``; a dash: not reached within 0 to 255)
+.. list-table:: Calibration codes at 2.4 GHz (``scripts/corner_table.py --extracted``; a dash: not reached within 0 to 255)
    :header-rows: 1
 
    * - Corner
      - code_90
      - code_180
      - code_270
-     - code_270 / code_90
-     - Weights w_1 to w_7
-     - Least network gain (dB)
+     - Tuning current at -90 (uA)
+     - S21 weights w_1 to w_7
+     - Network-phase weights
    * - tt
-     - 201.8
-     - 72.5
-     - 40.5
-     - 0.20
-     - 100 153 185 205 219 229 241
-     - -12.7
+     - 172.6
+     - 74.6
+     - 34.4
+     - 116.9
+     - 80.4 127.9 160.1 183.6 202.3 218.7 235.0
+     - 79.1 129.5 160.8 181.6 197.9 213.2 230.9
    * - ss_cold
      - \-
-     - 146.2
-     - 89.4
+     - 174.0
+     - 87.8
      - \-
      - \-
-     - -15.4
+     - \-
    * - ss_hot
      - \-
-     - 126.2
-     - 52.8
+     - 147.1
+     - 65.2
      - \-
      - \-
-     - -26.7
+     - \-
    * - ff_cold
-     - 139.0
-     - 68.2
-     - 23.9
-     - 0.17
-     - 94 134 148 158 170 227 240
-     - -22.8
+     - 95.4
+     - 39.5
+     - 17.5
+     - 90.0
+     - 79.6 128.6 160.6 182.9 200.0 215.2 231.0
+     - 89.6 141.0 167.3 183.7 197.0 210.5 227.8
 
-The table shows the present design's main open fault. At both slow corners the network never
-reaches -90 degrees, so the -90 search ends on its upper bound and cal_error is asserted. The DAC
-current follows the constant-gm bias, which falls to 60 percent at ss_cold, and at ss_hot the units'
-internal common-mode loop runs out of headroom above 100 uA of tuning current. The spread of
-code_90 is therefore far more than the 2.0 times that a fixed -90 window allows, and closing the
-corners needs a larger DAC range together with more headroom in the unit.
+The weight pins carry 80, 128, 160, 183, 201, 217 and 233, the mean of the S21 weights at tt and
+ff_cold with the extracted core. The schematic core gives weights 1 to 2 lower (same script without
+``--extracted``), with code_90 at 138.4 and 77.9 at tt and ff_cold, because the drawn core's wiring
+adds about 9 fF to each internal node and raises the current that every code needs.
 
-The weights tied to the weight pins are 100, 153, 185, 205, 218, 229 and 240 (the tt sweep of
-``scripts/corner_table.py`` before the last detector revision; the latest tt sweep gives 219 and 241
-for w_5 and w_7). The -270 window of the logic is 41/256 to 95/256 of code_90, and code_270/code_90
-is 0.20 at tt. The phase is far from affine in the code: the slope is near 3 degrees per code around
--180 and below 0.5 degree per code near -90, so the weights carry the shape and the rounding of the
-state codes costs most in the middle states.
+The -90 window's lower bound is code 86. It sits 11 codes above the highest code_180 (74.6 at tt)
+and 9 below the lowest code_90 (95.4 at ff_cold), so both margins exceed 5 codes at the corners that
+reach -90 degrees. The -270 window is 26/256 to 90/256 of code_90 (code_270/code_90 is 0.20 at tt and
+0.18 at ff_cold). The state law takes each found code half a code back, because the search stops on
+the first code past each crossing. The logic testbench checks the window edges and the centring.
+
+The slow corners are the main open fault. At ss_cold and ss_hot the network never reaches -90
+degrees, so the search ends on its upper bound with cal_error asserted, and function, cal_m90 and
+the rows after them miss there. Relative to tt the units need 1.24 and 1.39 times the tuning
+current at ss_cold and ss_hot, while the replica reference gives 0.63 and 0.82 times its typical
+current (0.60 and 1.06 for the main bias core). The code_90 spread over the corners is then about
+3.3 against the 2.0 that a fixed window allows. Three attempts:
+
+1. DAC fed from the main constant-gm core (first circuit): code_90 beyond 255 at both slow corners.
+2. Replica core of the gyrator device (this design): tracks worse at ss_cold (0.63) than the main
+   core, better at ss_hot (0.82).
+3. Full scale raised from 55 to 44 units of the replica: code_90 moves to 173 at tt and 95 at
+   ff_cold, but the slow corners still need more than 255 codes, and ff_cold falls below the 125 of
+   the plan. code_270 at ff_cold is 17.5, below the 25 of the plan.
+
+A replica cannot follow the units while their node capacitance (worst-case MIM and wiring at ss)
+and inversion level differ from its own. Closing the slow corners needs either a reference that
+measures an inductor unit (a replica unit in a loop) or a two-range DAC chosen by the first
+search, and both change the architecture.
+
+Network node budget
+-------------------
+
+The corner table also measures the capacitance at each network node per side and names each
+neighbour's share: the balun output and the buffer input from their own AC decks, the detector tap
+from the limiter's input, the unit ports from the core driven in common mode at the calibration
+codes, and C1's plates from three measurements of the capacitor cell.
+
+.. list-table:: Node capacitance per side at tt, fF (``scripts/corner_table.py --extracted``)
+   :header-rows: 1
+
+   * - Node
+     - Neighbours
+     - At the -90 code
+     - At the -270 code
+     - Plan
+   * - in
+     - balun 50.1, detector 11.1, one unit port, top plate 2.0
+     - 100.6 (0.27 C1)
+     - 107.2 (0.29 C1)
+     - 0.2 C1
+   * - out
+     - buffer 21.6, detector 11.1, one unit port, top plate 2.0
+     - 72.1 (0.19 C1)
+     - 78.7 (0.21 C1)
+     - 0.2 C1
+   * - mid
+     - two unit ports, bottom plates 20.0
+     - 94.8 (0.25 C1)
+     - 107.9 (0.29 C1)
+     - 0.25 C1
+
+A unit port is 37.4 fF at the -90 degree code and 44.0 fF at the -270 degree code. C1 is 375 fF at
+tt and 338 fF at ff_cold, where the node ratios are 0.30, 0.21 and 0.27 at the -90 degree code. The
+unit's self-resonance at the -270 degree code is 5.8 GHz at tt and 5.4 GHz at ff_cold (4.97 and 4.64
+with the schematic core), against 8 GHz in the plan. Only out meets its total. The balun's output
+(50 fF, with its 600 ohm drain loads and cascode drains) is the largest neighbour at in, and the unit
+port, set by the return pair's drains and the port loop's sense resistors, is the largest elsewhere.
+
+Network alone
+-------------
+
+With ideal calibration codes (the corner table's code_90 and code_270) and the pin weights, the
+analog core's band RMS phase error is:
+
+.. list-table:: Network alone (``scripts/corner_table.py --extracted``)
+   :header-rows: 1
+
+   * - Corner
+     - Phase RMS (degree)
+     - Worst frequency (GHz)
+     - Gain RMS (dB)
+     - Least S21 (dB)
+   * - tt
+     - @ALONE_TT_PHASE@
+     - @ALONE_TT_F@
+     - @ALONE_TT_GAIN@
+     - @ALONE_TT_S21@
+   * - ss_cold
+     - not reached
+     -
+     -
+     -
+   * - ss_hot
+     - not reached
+     -
+     -
+     -
+   * - ff_cold
+     - @ALONE_FF_PHASE@
+     - @ALONE_FF_F@
+     - @ALONE_FF_GAIN@
+     - @ALONE_FF_S21@
+
+This is the floor under phase_rms: the shifter bench adds the calibration error and the code
+rounding. The binding contributor of the plan's budget is the network, which alone takes up the
+whole 6 degrees.
+
+Power
+-----
+
+``benches/blocks/power_split.sp`` gives each block its own supply branch at code 255 with the
+detector clocked, at tt (total 23.4 mW against 24 mW, plan 18.6 mW):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+   * - Inductor core, including the DAC current through its mirror
+     - 13.44
+   * - Buffer
+     - 5.02
+   * - Balun
+     - 2.30
+   * - Detector
+     - 2.24
+   * - Bias
+     - 0.39
+   * - DAC (its own supply pin)
+     - 0.00
+
+The core takes 2.5 mW more than the plan, because a unit draws 2.3 mA at the -90 degree code at tt
+(116.9 uA times 19.75) against the plan's 1.5 mA. The extracted wiring raised the current that each
+code needs by about a quarter, and the full scale had to follow to keep code_90 near 180.
 
 Design failures
 ---------------
@@ -223,19 +384,61 @@ One typical run takes 11 minutes 40 seconds on one core (measured with ``make sh
 run took 17 minutes for the transient alone at a relative tolerance of 1e-4. The bench is given 25
 minutes, and the whole sign-off run of ``.ci/run`` took 22 minutes on 8 cores.
 
-Unit stability at low tuning current
-------------------------------------
+Unit stability
+--------------
 
-mu of the unit as a two-port dips below 1 between 0.1 and 0.3 GHz at low tuning current (0.999 at
-tt with 2.4 uA, 0.998 at ss_cold), while it is 1.12 at 153 uA. Three attempts, each run with the
-stability deck at tt:
+mu of the unit as a two-port dipped to 0.999 between 0.1 and 0.3 GHz at low tuning current in the
+first circuit. Splitting the two-port into its differential and common-mode parts showed that only
+the common-mode reflection exceeded 1 there. The port loop's amplifier had PMOS mirror devices at
+L = 0.5 um, whose pole sat close to the loop's crossover at low current, so the closed loop's port
+conductance turned negative. Earlier attempts that changed the loop capacitors or the
+negative-conductance tail had moved the crossover and the pole together and made it worse. Mirror
+devices at L = 0.13 um moved the pole well above the crossover.
 
-1. The common-mode loops' dominant-pole capacitors doubled (216 fF): mu fell to 0.995.
-2. The same capacitors reduced to 13.5 fF and 24 fF: mu fell to 0.994.
-3. The cross-coupled pair's tail halved: mu at 10 uA fell from 0.994 to 0.991.
+With the DAC range of the corner closure the same loops failed at high current: mu fell to 0.978 at
+ss_hot with 104 uA of tuning current, at 0.8 GHz, again in common mode. A 10 kohm resistor in series
+with each loop capacitor adds a zero near 0.17 GHz, and amplifier tails of one unit (a quarter
+before) raise the loop's bandwidth with the tuning current. The drawn core then missed only at
+ss_hot (0.997 at 125 uA) until the loop mirrors were narrowed from 3 to 2 um, which lowers the
+capacitance of the mirror node where the extracted wiring had added about 4 fF.
 
-Since neither the loops' speed nor the negative conductance is the cause, the dip most likely comes
-from the gyrator's non-reciprocal ports seen single-ended at low gm. The row stays open.
+.. list-table:: Least mu over 0.1 to 10 GHz at the DAC's code-0 and code-255 currents
+   :header-rows: 1
+
+   * - Step
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Run
+   * - Series resistor with the loop capacitors
+     - 1.011
+     - 1.006
+     - 1.006
+     - 1.015
+     - ``signoff sim signoff/phase_shifter.toml stability`` per corner, full scale of 55 units
+   * - Full scale of 44 units, amplifier tails a quarter unit
+     - 1.012
+     - 1.007
+     - 0.969
+     - 1.016
+     - same, schematic unit
+   * - Amplifier tails of one unit, extracted core
+     - 1.007
+     - 1.003
+     - 0.997
+     - 1.011
+     - ``signoff sim signoff/inductor_core.toml core`` per corner
+   * - Loop mirrors of 2 um, extracted core
+     - 1.007
+     - 1.003
+     - 1.004
+     - 1.011
+     - same
+
+The margin at ss_hot is small. Larger loop capacitors and slower amplifiers always lowered mu
+(development sweeps of the lone unit at ss_hot), so further margin would come from a shorter
+mirror-node wire in the layout.
 
 Calibration under mismatch
 --------------------------
@@ -250,38 +453,134 @@ cannot take at present (22.7 mW at code 255 against 24 mW). Both are for the cor
 Unit current at real drive
 --------------------------
 
-``make unit-bench`` runs the analog core at ff_cold with the -25 dBm tone and the DAC at code 24 (the
+``make unit-bench`` runs the analog core at ff_cold with the -25 dBm tone and the DAC at code 17 (the
 -270 degree code of the corner table there) and compares the peak RF drain current of the forward and
-return devices of a bridging and a shunt unit with their bias. The worst ratio is 0.67, in the shunt
-unit's return device, against the one third that keeps the inductance independent of the drive.
-The bridging unit's forward device is at 0.24. Lowering the drive into the network, or raising the
-unit currents at the -270 degree end, is left for the corner closure.
+return devices of a bridging and a shunt unit with their bias. The worst ratio is 0.39, in the shunt
+unit's return device, against the one third that keeps the inductance independent of the drive
+(0.15 and 0.24 in the bridging unit, 0.23 in the shunt unit's forward device). It was 0.67 in the
+first circuit. Three steps were taken:
 
-Open items from the block decks
--------------------------------
+1. The return pair's tail raised from an equal share to 10 of 16 units: the return device's bias
+   rises by a quarter for the same tuning current.
+2. R0 lowered from 150 to 120 ohm: the port voltage for the same drive falls.
+3. Full scale raised so that code_90 is 181 at tt: the -270 degree code at ff_cold moved from 24 to
+   17 with about the same tuning current.
 
-These were seen in the development decks of ``benches/blocks`` and are not yet rows of their own.
+A larger share still for the return pair lowers gm1 gm2 at the same total current and raises every
+code, and the power row (23.4 mW at code 255) leaves no room for a larger tail. The row
+``unit_current_ratio`` stays open with 0.39.
+
+Detector
+--------
+
+The detector's development decks give, with the network-like source of 60 ohm per side, a 21 mV
+reference and 6 mV of signal per side:
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - Seen
-     - Deck
-   * - buffer
-     - Voltage gain 0.79 at ss_cold and 0.97 at ss_hot (1.53 at tt), S22 -9.3 and -8.7 dB there,
-       input capacitance 101.5 fF per side at ff_cold.
-     - ``benches/blocks/buffer.sp``
-   * - balun
-     - The common-gate device is 28 mV above saturation at ss_hot.
-     - ``benches/blocks/balun.sp``
-   * - detector
-     - Crossing offset 2.9 degrees at ss_cold with the network output at 5 mV per side, 4.0 with the
-       amplitudes swapped; slope 1.73 mV per degree at tt against the planned 3.
-     - ``benches/blocks/detector.sp``
-   * - rc_filter
-     - Settling after the last mixer load change not run again (about 4 ns time constant by hand).
-     - ``benches/blocks/mixer_filter_step.sp``
-   * - comparator
-     - Offset estimated by Pelgrom's law (about 2 mV one sigma), not simulated with mismatch draws.
-     - ``benches/blocks/comparator.sp``
+   * - Deck
+     - tt
+     - ss_cold
+   * - ``detector.sp``: crossing error (degree)
+     - 0.10
+     - 0.64
+   * - ``detector.sp``: slope at the latch input (mV per degree)
+     - 8.6
+     - 3.0
+   * - ``detector.sp``: current (mA)
+     - 1.86
+     - 1.02
+   * - ``detector_step.sp``: decision changed by a large previous trial
+     - no (0.02 degree of residue)
+     - no (0.09 degree of residue)
+   * - ``comparator.sp``: preamplifier gain
+     - 5.2
+     -
+
+The filter and the mixer outputs are shorted for 3.6 ns, starting 1.4 ns after each strobe edge
+(``mixer_filter_step.sp`` at tt). The mixer outputs needed their own switch because they held part
+of the previous trial and fed it back once the filter switch opened (0.50 degree of residue at
+ss_cold before, 0.09 after). The preamplifier pair runs near weak inversion (24 um, L = 1 um), and
+its 31 kohm loads are the largest that leave its pair out of triode at ff_hot.
+
+``make detector-offset`` draws 16 fixed mismatch seeds at tt and fits the crossing of the
+preamplifier output at -88, -90 and -92 degrees, then adds the latch's own offset, found by
+bisection on a second comparator in the same run. One sigma is 15.5 degrees (mean 7.6) against
+the plan's 0.7 degree; the latch part is 1.7 degrees. Switching mismatch on for one device group at
+a time (4 seeds, scratch copies of the cells) put 15.4 degrees in the two mixer quads, about 1 degree
+in the PMOS loads and almost nothing in the RF pairs. The case is entered as O1 in the design review,
+and ``limiter_offset_budget`` stays open.
+
+Block decks across the corners
+------------------------------
+
+The table gives the shortest deck of each block at the two slow corners and at three crossings
+that no row covers (a blank cell was not run): ff at 105 C and 1.08 V (``ff_hot``), ss transistors with
+best-case passives at -40 C and 1.08 V (``ss_cold_bcs``) and ff transistors with worst-case passives
+at -40 C and 1.32 V (``ff_cold_wcs``). The crossings are corners of ``scripts/devsim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, figure
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ss_cold_bcs
+     - ff_cold_wcs
+   * - ``balun.sp``: least saturation margin (mV)
+     - 193
+     - 66
+     - -38
+     - 156
+     - 184
+   * - ``balun.sp``: S11 (dB)
+     - -11.5
+     - -11.9
+     - -12.0
+     - -12.0
+     - -12.1
+   * - ``buffer.sp``: least saturation margin (mV)
+     - 184
+     - 71
+     - 87
+     - 144
+     - 308
+   * - ``buffer.sp``: voltage gain
+     - 0.58
+     - 0.84
+     - 1.27
+     - 0.71
+     - 1.30
+   * - ``buffer_mu.sp``: mu
+     -
+     -
+     - 1.11
+     - 1.11
+     - 1.19
+   * - ``limiter.sp``: input capacitance (fF)
+     -
+     -
+     - 11.0
+     - 10.9
+     - 11.4
+   * - ``stability.sp``: unit mu
+     - 1.007
+     - 1.009
+     - 1.017
+     - 1.008
+     - 1.014
+   * - ``startup.sp``: start-up time (ns)
+     -
+     -
+     - 51
+     - 244
+     - 45
+
+Every block keeps working at the crossings. The balun's common-gate device falls 38 mV into triode
+at ff_hot, where the high bias current meets the low supply; its S11 holds and the path phase error
+grows to 2.2 degrees. The stack rule of the plan applies at ss_cold and ss_hot, where the balun
+keeps 66 mV, so the ff_hot case stays listed as ``balun_headroom_ff_hot``. The balun's output
+capacitance is 43 to 49 fF per side against the 20 fF aimed at. The buffer's gain falls to 0.58 at
+ss_cold, which is where S21 is lowest.

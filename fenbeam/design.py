@@ -8,11 +8,13 @@ SOURCE_OHM = 50.0
 CLOCK_PERIOD = 25e-9
 
 # State weights w_1..w_7 of the state-code law, tied to the weight pins
-# (from scripts/corner_table.py at tt: network phase against code in the whole analog circuit)
-WEIGHTS = [100, 153, 185, 205, 218, 229, 240]
+# Mean of the S21 weights of scripts/corner_table.py --extracted at the corners that reach both
+# calibration points (tt and ff_cold); the extracted core moved them by 1 to 2 from the schematic's.
+WEIGHTS = [80, 128, 160, 183, 201, 217, 233]
 
 # Node that every deck probes to show it sees the same mismatch draw
-DRAW_PROBE = "xdut.xcore.xap.xcore.xu1.vcm"
+# The DAC's replica bias sits outside the drawn core, so its name survives extraction.
+DRAW_PROBE = "xdut.xcore.xbias.rb"
 
 
 def source_emf():

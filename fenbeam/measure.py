@@ -61,12 +61,16 @@ def rms_phase_error(phases):
 
 
 def rms_gain_error(gains_db):
-    """RMS gain error of the 15 non-reference states against the reference state (equation 5.8)."""
+    """RMS gain error of all 16 states about their mean gain (dissertation equation 5.8).
+
+    Equation 5.8 sums over every state with 1/N and is plotted against the average gain, unlike the
+    phase error of equation 5.7, which is taken against the reference state.
+    """
     gains_db = np.asarray(gains_db, dtype=float)
     if gains_db.shape != (STATES,) or not np.all(np.isfinite(gains_db)):
         raise ValueError(f"expected {STATES} finite gains")
-    errors = gains_db[1:] - gains_db[0]
-    return float(math.sqrt(np.sum(errors ** 2) / (STATES - 1)))
+    errors = gains_db - np.mean(gains_db)
+    return float(math.sqrt(np.sum(errors ** 2) / STATES))
 
 
 def worst_over_frequency(per_frequency, metric):

@@ -11,7 +11,7 @@ xlimsig sig_p sig_n rf_p rf_n vdd vss ib_rf limiter
 xmixa lo_p lo_n rf_p rf_n if_p if_n vdd vss ib_lo mixer
 xmixb rf_p rf_n lo_p lo_n if_p if_n vdd vss ib_rf mixer
 
-* average and decision
-xfilt if_p if_n dc_p dc_n vss rc_filter
-xcomp dc_p dc_n strobe comp vdd vss comparator
+* average, reset after each decision, and decision
+xfilt if_p if_n dc_p dc_n strobe vdd vss rc_filter
+xcomp dc_p dc_n strobe comp vdd vss ib_lo comparator
 .ends detector

@@ -2,9 +2,9 @@
 `timescale 1ns/1ps
 
 module cal_logic #(
-    parameter int CODE90_LOW = 96,
-    parameter int K270_LO = 41,
-    parameter int K270_HI = 95
+    parameter int CODE90_LOW = 86,
+    parameter int K270_LO = 26,
+    parameter int K270_HI = 90
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -76,7 +76,6 @@ module cal_logic #(
     logic [7:0]         weight;
     logic signed [8:0]  span;
     logic signed [17:0] product;
-    logic signed [17:0] magnitude;
     logic signed [17:0] offset;
     logic signed [17:0] sum;
     logic [7:0]         state_code;
@@ -101,11 +100,10 @@ module cal_logic #(
         span = $signed({1'b0, code_270}) - $signed({1'b0, code_90});
         product = $signed({1'b0, weight}) * span;
 
-        // Round half away from zero
-        magnitude = product < 0 ? -product : product;
-        offset = (magnitude + 18'sd128) >>> 8;
-        if (product < 0)
-            offset = -offset;
+        // Take the found codes half a code back and round to nearest
+        // The search stops on the first code past each crossing, so the crossing lies half a code
+        // below it on average; flooring the scaled span is that rounding.
+        offset = product >>> 8;
 
         sum = $signed({10'd0, code_90}) + offset;
         if (sum < 0)

@@ -9,20 +9,35 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
+# Benches whose netlist holds the inductor core, which sign-off takes extracted from its layout
+CORE_BENCHES = {"shifter", "sparam", "power", "p1db", "noise"}
+
+
+def view(spec, netlists):
+    bench = spec["figure"].split(".")[0]
+    if bench == "logic":
+        return "RTL"
+    if "layout" in netlists:
+        return "extracted"
+    if bench in CORE_BENCHES:
+        return "extracted core, other blocks schematic"
+    return "schematic"
+
 
 def main(values):
     limits = tomllib.loads((ROOT / "signoff/phase_shifter.limits.toml").read_text())
     upper = {spec["name"]: "max" in spec for spec in limits["spec"]}
-    found = {}
+    found, netlists = {}, {}
     for row in csv.DictReader(open(values)):
         where = "mismatch" if "sample" in row["where"] else row["where"]
         value = float(row["value"])
         key = (row["row"], where)
+        netlists.setdefault(row["row"], set()).add(row.get("netlist", ""))
         worse = value > found.get(key, value) if upper.get(row["row"], True) else value < found.get(key, value)
         if key not in found or worse:
             found[key] = value
-    print("| Row | Limit | tt | ss_cold | ss_hot | ff_cold | 8 mismatch samples (worst) |")
-    print("|---|---|---|---|---|---|---|")
+    print("| Row | Limit | tt | ss_cold | ss_hot | ff_cold | 8 mismatch samples (worst) | Netlist |")
+    print("|---|---|---|---|---|---|---|---|")
     for spec in limits["spec"]:
         bound = f"at most {spec['max']:g}" if "max" in spec else f"at least {spec['min']:g}"
         unit = spec.get("unit", "")
@@ -33,7 +48,8 @@ def main(values):
         if not any(cells):
             cells[0] = "not measured"
         stretch = " (stretch)" if spec.get("stretch") else ""
-        print(f"| {spec['name']}{stretch} | {bound} {unit} | " + " | ".join(cells) + " |")
+        print(f"| {spec['name']}{stretch} | {bound} {unit} | " + " | ".join(cells)
+              + f" | {view(spec, netlists.get(spec['name'], set()))} |")
 
 
 if __name__ == "__main__":

@@ -7,15 +7,15 @@ vrf src 0 dc 0 sin(0 35.57m 2.4G)
 rsrc src rf_in 50
 cblock rf_out load 100p
 rload load 0 50
-* code 24, the -270 degree code at ff_cold in the corner table
+* code 17, the -270 degree code at ff_cold in the corner table
 v7 c7 0 0
 v6 c6 0 0
 v5 c5 0 0
 v4 c4 0 {vdd}
-v3 c3 0 {vdd}
+v3 c3 0 0
 v2 c2 0 0
 v1 c1 0 0
-v0 c0 0 0
+v0 c0 0 {vdd}
 * rshunt lets the operating point converge without the transient fallback
 .options method=gear reltol=1e-4 rshunt=1e12
 .save @n.xdut.xap.xcore.xu1.xm1.nsg13_lv_nmos[ids] @n.xdut.xap.xcore.xu1.xm4.nsg13_lv_nmos[ids]

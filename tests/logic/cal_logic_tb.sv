@@ -8,9 +8,9 @@ module cal_logic_tb;
     localparam real COMPARATOR_DELAY = 1.0;
     localparam int  CYCLE_LIMIT = 19;
 
-    localparam int CODE90_LOW = 96;
-    localparam int K270_LO = 41;
-    localparam int K270_HI = 95;
+    localparam int CODE90_LOW = 86;
+    localparam int K270_LO = 26;
+    localparam int K270_HI = 90;
 
     localparam int TONE = 0, STUCK_LOW = 1, STUCK_HIGH = 2;
 
@@ -114,11 +114,10 @@ module cal_logic_tb;
     endfunction
 
     function automatic int expected_code(input int found_90, input int found_270, input int w);
-        real exact, rounded;
+        real centred;
         int  result;
-        exact = w * (found_270 - found_90) / 256.0;
-        rounded = exact < 0.0 ? -$floor(-exact + 0.5) : $floor(exact + 0.5);
-        result = found_90 + int'(rounded);
+        centred = (found_90 - 0.5) + w * (found_270 - found_90) / 256.0;
+        result = int'($floor(centred + 0.5));
         if (result < 0)
             result = 0;
         if (result > 255)
@@ -267,7 +266,17 @@ module cal_logic_tb;
         calibrate("97 ratio 0.25", 97, 24, TONE, 7.0, 1'b0);
         calibrate("254 ratio 0.20", 254, 51, TONE, 18.0, 1'b0);
         calibrate("200 ratio 0.17", 200, 33, TONE, 11.0, 1'b0);
-        calibrate("200 ratio 0.36", 200, 73, TONE, 11.0, 1'b0);
+        calibrate("200 ratio 0.34", 200, 69, TONE, 11.0, 1'b0);
+
+        // Place the crossings of the corner table (tt and ff_cold)
+        calibrate("tt 178 and 33", 178, 33, TONE, 6.0, 1'b0);
+        calibrate("ff_cold 99 and 17", 99, 17, TONE, 15.0, 1'b0);
+
+        // Put each crossing one code inside its window's bounds
+        calibrate("90 at the lower bound", CODE90_LOW + 1, 16, TONE, 4.0, 1'b0);
+        calibrate("90 at the upper bound", 254, 64, TONE, 9.0, 1'b0);
+        calibrate("270 at its lower bound", 180, window_low(180) + 1, TONE, 21.0, 1'b0);
+        calibrate("270 at its upper bound", 180, window_high(180) - 1, TONE, 1.0, 1'b0);
 
         // Spread the crossings over both windows
         for (int n = 0; n < 12; n++) begin

@@ -69,10 +69,14 @@ def test_rms_phase_error_refuses_wrong_count():
         measure.rms_phase_error([0.0] * 15)
 
 
-def test_rms_gain_error_against_reference():
+def test_rms_gain_error_about_the_mean():
     gains = [1.0] * 16
     gains[3] = 2.5
-    assert measure.rms_gain_error(gains) == pytest.approx(1.5 / math.sqrt(15))
+    mean = 1.0 + 1.5 / 16
+    expected = math.sqrt((15 * (1.0 - mean) ** 2 + (2.5 - mean) ** 2) / 16)
+    assert measure.rms_gain_error(gains) == pytest.approx(expected)
+    assert measure.rms_gain_error([0.0] * 8 + [2.0] * 8) == pytest.approx(1.0)
+    assert measure.rms_gain_error([5.0] * 16) == 0.0
     with pytest.raises(ValueError):
         measure.rms_gain_error([1.0] * 15 + [float("nan")])
 
