@@ -79,7 +79,7 @@ def calibration(time, waves, start, vdd):
 
 
 def switching_time(time, out, step_at, stop, final):
-    """Time from the state pins' step until the phase stays within 1 degree of its final value."""
+    """Time from the state pins' step until the phase stays within 1 degree of its final value, or None."""
     starts = np.arange(step_at, stop - SLIDE, SLIDE / 4)
     settled_from = None
     for begin in starts:
@@ -88,9 +88,7 @@ def switching_time(time, out, step_at, stop, final):
             settled_from = None
         elif settled_from is None:
             settled_from = begin
-    if settled_from is None:
-        raise BenchError("the phase never settles within 1 degree inside its window")
-    return settled_from - step_at
+    return None if settled_from is None else settled_from - step_at
 
 
 def state_phases(time, waves, start, window, vdd):
@@ -109,8 +107,15 @@ def state_phases(time, waves, start, window, vdd):
         phases.append(phase)
         codes.append((code_at(time, waves, stop, vdd), int(level_at(time, waves["invert"], stop) > vdd / 2)))
     print(f"shifter: largest phase drift between the two halves of a window {max(drift):.2f} deg", flush=True)
-    print(f"shifter: switching time to within 1 deg of the final phase {max(switching) * 1e9:.1f} ns worst, "
-          f"{np.median(switching) * 1e9:.1f} ns median (from the state pins' step, logic clock included)", flush=True)
+    settled = [value for value in switching if value is not None]
+    unsettled = [state + 1 for state, value in enumerate(switching) if value is None]
+    if unsettled:
+        print(f"shifter: the phase of states {' '.join(map(str, unsettled))} never stays within 1 deg of its "
+              "final value inside the window, so no switching time is given for them", flush=True)
+    if settled:
+        print(f"shifter: switching time to within 1 deg of the final phase {max(settled) * 1e9:.1f} ns worst, "
+              f"{np.median(settled) * 1e9:.1f} ns median over {len(settled)} steps (from the state pins' step, "
+              "logic clock included)", flush=True)
     return phases, codes
 
 

@@ -64,6 +64,43 @@ current is about 16 nH with a Q near 7 at tt and near 5 at ss_hot (schematic uni
 in development). The tail mirror's ratio falls by 16 to 20 percent at ss_cold, where the tails have
 little Vds left; this is included in every corner figure below.
 
+The unit's stacks do not keep the plan's 50 mV above saturation at the currents that the slow
+corners ask for. An operating-point deck of the lone unit (``vds - vdss`` of every device, development
+run) gives the least margin as:
+
+.. list-table:: Least saturation margin of the unit (mV) and the device that sets it
+   :header-rows: 1
+
+   * - Tuning current
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - 30 uA
+     - 68 (loop input, 28 uA)
+     - 30 (negative-conductance tail)
+     - -7 (port loop input)
+     - 133 (loop input, 28 uA)
+   * - 60 uA
+     - 32 (port loop input)
+     - -33 (negative-conductance tail)
+     - -54 (negative-conductance tail)
+     - 97 (port loop input)
+   * - 117 uA, the -90 degree code at tt
+     - -28 (negative-conductance tail)
+     - \-
+     - \-
+     - 52 (port loop input)
+
+The negative-conductance pair (1 um devices) carries 1.75 units at a high current density, so its
+common source sits low and squeezes its tail. The loop amplifiers' inputs sit between the 0.76 vdd
+reference and PMOS diode mirrors that the faster loop (one unit of tail, 2 um mirror devices) pushes
+down. Widening the negative-conductance pair to 4 um and the loop inputs to 6 um (one attempt, same
+deck) moved the negative-conductance tail into saturation but took the loop inputs further into
+triode (-67 mV at tt and 117 uA). Keeping every stack in saturation at ss needs a loop amplifier that
+does not stack on the reference (PMOS inputs or a folded stage) or a lower common-mode reference,
+which also moves the gyrator's own headroom. The case stays open as ``unit_headroom``.
+
 The common-mode loops set the unit's stability (see Unit stability). In common mode the gyrator's
 loop is positive, because the crossing of the return pair does not act on a common-mode signal:
 a rising port lowers x and y through the forward pair's tail capacitance, which lowers the return
@@ -249,10 +286,10 @@ analog core's band RMS phase error is:
      - Gain RMS (dB)
      - Least S21 (dB)
    * - tt
-     - @ALONE_TT_PHASE@
-     - @ALONE_TT_F@
-     - @ALONE_TT_GAIN@
-     - @ALONE_TT_S21@
+     - 5.91
+     - 2.3
+     - 0.51
+     - -1.77
    * - ss_cold
      - not reached
      -
@@ -264,14 +301,64 @@ analog core's band RMS phase error is:
      -
      -
    * - ff_cold
-     - @ALONE_FF_PHASE@
-     - @ALONE_FF_F@
-     - @ALONE_FF_GAIN@
-     - @ALONE_FF_S21@
+     - 5.98
+     - 2.5
+     - 1.31
+     - -1.02
 
 This is the floor under phase_rms: the shifter bench adds the calibration error and the code
-rounding. The binding contributor of the plan's budget is the network, which alone takes up the
-whole 6 degrees.
+rounding.
+
+phase_rms budget
+----------------
+
+The plan allots 6.4 degrees to the network's systematic terms (ideal network with fixed weights, node
+capacitance and self-resonance, interpolation shape) and 0.8, 0.8 and 0.6 degrees to the random
+terms (calibration points, code steps, drift). Against that:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - Plan (degree)
+     - Reached at tt
+     - Reached at ff_cold
+     - Run
+   * - Network alone with ideal codes
+     - 6.4
+     - 5.91
+     - 5.98
+     - corner table, extracted
+   * - Calibration points (crossing error of the detector)
+     - 0.8
+     - 3.4 and 3.5
+     - 3.1 and 3.1
+     - shifter cal_m90 and cal_m270 of the sign-off run
+   * - Drift within a measuring window
+     - 0.6
+     - 1.25
+     - 1.75
+     - shifter bench of the sign-off run
+   * - Whole circuit, phase_rms
+     - 6
+     - 9.6
+     - 8.6
+     - sign-off run
+
+The calibration points are the contributor furthest from the plan. A crossing error of 3.4 degrees at
+both calibration codes moves every state code, and at tt it adds about 4 degrees to the network's
+floor. The three attempts on phase_rms:
+
+1. R0 lowered from 150 to 120 ohm and C1 raised from 0.3 to 0.375 pF, with the buffer input cut from
+   101.5 to 22 fF per side: the network alone fell from 6.5 degrees in the first circuit to 5.9
+   degrees at tt with the extracted core.
+2. Weights from the whole circuit's S21 rather than the network's phase, taken again from the
+   extracted core: function fell to 1.35 degrees at tt.
+3. Detector crossing: a preamplifier ahead of the comparator and output resets brought the block
+   deck's crossing to 0.1 degree at tt, but the whole circuit still misses by 3.4 degrees.
+
+The network alone is near the limit on its own, so phase_rms is out of reach with this node
+loading; the row stays open with 9.6 degrees at tt.
 
 Power
 -----
@@ -363,6 +450,47 @@ Design failures
    * - The first -90 trial code was 47 instead of 175.
      - (96 + 255) >> 1 overflowed 8 bits in the logic.
      - Wider constant expression.
+   * - A development deck of the unit read half the inductance.
+     - It drove the unit's ports with plus and minus 0.5 A, so the port voltage was half the
+       differential voltage per ampere.
+     - One ampere between the ports; the unit figures in these notes come from the corrected deck.
+   * - The unit's mu fell to 0.978 at ss_hot at code 255 once the full scale was raised.
+     - The port common-mode loop lacked phase near 0.8 GHz at high tuning current, where the
+       gyrator's common-mode loop is positive.
+     - Series resistors with the loop capacitors and faster loop amplifiers (see Unit stability).
+   * - The drawn core failed DRC: Metal2 minimum area (32 places) and Metal3 spacing (4 places).
+     - The RF stubs from the upper row were lifted from Metal2 to Metal4 through via pads of
+       0.2 by 0.29 um, and their square Metal3 pads reached the track below.
+     - Wide, low Metal2 and Metal3 pads (0.5 by 0.29 um) on those stacks.
+   * - The drawn core's wiring added 22 to 25 fF to the internal nodes and ports, which raised the
+       unit's inductance by 60 percent.
+     - The first routing ran the RF nets over long shared channels.
+     - RF nets kept in one channel between the cluster and the loads, fewer fingers: about 9 fF.
+   * - With the drawn core, code_90 moved from 138 to 173 at tt.
+     - The remaining 9 fF of wiring on each internal node, and part of it between x and y, which
+       counts twice for a differential signal.
+     - Full scale raised from 55 to 44 units of the replica, weights taken again from the extracted
+       core.
+   * - The core bench failed with the bias and DAC cells in it.
+     - Sign-off judges a row of the drawn core only when every cell in its deck is drawn.
+     - The deck feeds the core from a current source at the DAC's own code-0 and code-255 currents of
+       each corner.
+   * - The detector's block deck reported 0 wrong decisions without checking any.
+     - ``>`` inside ``let`` is output redirection in ngspice, and ``!=`` is no operator, so the
+       comparison was never made.
+     - ``gt``, ``lt``, ``eq`` and ``ne``; both corners then gave 0 wrong decisions.
+   * - Mismatch draws of the development runner changed from run to run with the same seed.
+     - ngspice 45 ignores ``rndseed`` for the kit's mismatch draws.
+     - ``scripts/devsim`` writes ``.options seed`` into the deck.
+   * - A large trial left 0.50 degree of residue in the next one at ss_cold.
+     - The mixer outputs held part of the previous trial and fed it back once the filter's reset
+       switch opened.
+     - A second reset switch across the mixer outputs: 0.09 degree.
+   * - The shifter bench took 22 minutes at tt with the extracted core (11 minutes 40 seconds with the
+       schematic core).
+     - The extracted core has 406 MOS instances where the schematic has 137, because each finger
+       pair of the drawn devices is extracted as a device of its own.
+     - Bench given 30 minutes.
 
 Whole-circuit bench
 -------------------
@@ -377,12 +505,17 @@ logic at the sixteen state codes and both calibration codes (S-parameters over 2
 the network's own phase at 2.4 GHz).
 
 Both decks place the analog core first under the same hierarchy, so a mismatch seed reaches the same
-devices in both. The bench prints the DC level of a unit's common-mode reference from each deck and
-fails when they differ by more than 1 mV. In the tt run they agreed within 0.04 mV.
+devices in both. The bench prints the DC level of the DAC's replica bias node from each deck and
+fails when they differ by more than 1 mV; that node lies outside the drawn core, so its name survives
+extraction. In the tt run with the extracted core they agreed exactly (0.561502 V in both).
 
-One typical run takes 11 minutes 40 seconds on one core (measured with ``make shifter``). The first
-run took 17 minutes for the transient alone at a relative tolerance of 1e-4. The bench is given 25
-minutes, and the whole sign-off run of ``.ci/run`` took 22 minutes on 8 cores.
+The bench also prints how long each state takes to settle. With the extracted core at tt the phase
+came within 1 degree of its final value 32.3 ns after the state pins changed (28.6 ns median, the
+logic's clock included), which is before the last 12 ns of the 50 ns window that is measured, and the phase moved by at most 1.27 degrees between the two halves of a
+measuring window (``signoff sim signoff/phase_shifter.toml shifter --corner tt``).
+
+One typical run takes about 22 minutes on one core with the extracted core, so the ``shifter`` and
+``sparam`` benches are given 30 minutes each.
 
 Unit stability
 --------------
@@ -443,12 +576,10 @@ mirror-node wire in the layout.
 Calibration under mismatch
 --------------------------
 
-In the fixed-seed mismatch run (8 samples at tt, ``.ci/run``) cal_time holds at 428 ns, but in four
-samples the -90 search ends on its upper bound (code 255) with cal_error asserted, and cal_m90 reaches
-8.5 degrees. At tt code_90 is 216, where the network phase moves by only 0.3 degree per code, so the
-detector's untrimmed offsets (slope 1.7 mV per degree) move the crossing by tens of codes. Moving
-code_90 down to the steep middle of the range needs more DAC current per code, which the power row
-cannot take at present (22.7 mW at code 255 against 24 mW). Both are for the corner closure.
+In the fixed-seed mismatch run of the sign-off (8 samples at tt) cal_time holds at 428 ns, but the
+calibration points move far: @MM_SUMMARY@ code_90 now sits at 181 at tt, where the phase moves about
+1 degree per code (0.3 in the first circuit), so the code range is no longer the cause. The detector's
+untrimmed offset (15.5 degrees one sigma, see Detector) goes straight into both calibration codes.
 
 Unit current at real drive
 --------------------------
