@@ -509,13 +509,18 @@ devices in both. The bench prints the DC level of the DAC's replica bias node fr
 fails when they differ by more than 1 mV; that node lies outside the drawn core, so its name survives
 extraction. In the tt run with the extracted core they agreed exactly (0.561502 V in both).
 
-The bench also prints how long each state takes to settle. With the extracted core at tt the phase
-came within 1 degree of its final value 32.3 ns after the state pins changed (28.6 ns median, the
-logic's clock included), which is before the last 12 ns of the 50 ns window that is measured, and the phase moved by at most 1.27 degrees between the two halves of a
-measuring window (``signoff sim signoff/phase_shifter.toml shifter --corner tt``).
+The bench also prints how long each state takes to settle. In the sign-off run of ``.ci/run`` the
+phase came within 1 degree of its final value at most 31.8 ns after the state pins changed at tt,
+ss_cold and ss_hot and 32.8 ns at ff_cold (29.2 ns median at tt, the logic's clock included). That is
+before the last 12 ns of the 50 ns window, which is the part measured. The phase moved by at most 1.25,
+1.49, 1.11 and 1.75 degrees between the two halves of a measuring window at tt, ss_cold, ss_hot and
+ff_cold. A state whose phase never stays within 1 degree is named in the log and given no switching
+time.
 
-One typical run takes about 22 minutes on one core with the extracted core, so the ``shifter`` and
-``sparam`` benches are given 30 minutes each.
+One typical run takes about 22 minutes on one core with the extracted core, so the ``shifter`` bench
+is given 30 minutes. The ``sparam`` bench solves 512 operating points and two S-parameter sweeps; its
+ss_cold run took 28 minutes in a full sign-off run on the working tree and did not finish within 30
+minutes in the first run of ``.ci/run``, so it is given 45.
 
 Unit stability
 --------------

@@ -153,8 +153,8 @@ run" is the run of ``.ci/run`` whose table is in the README.
      - The corner table takes the weights from the analog core's S21 phase at 2.4 GHz relative
        to the -90 degree code; the weight pins carry the mean of tt and ff_cold. It also prints
        each corner's own weights and the network's.
-     - Corner table (S21 weights 82.5 to 234.7 at tt against 82.5 to 231.6 from the network
-       phase); shifter function_tt 2.0 degrees at tt.
+     - Corner table (S21 weights 80.4 to 235.0 at tt against 79.1 to 230.9 from the network
+       phase); function 1.35 degrees at tt and 1.32 at ff_cold in the sign-off run.
    * - F2
      - Node capacitance near 1.1 C1 and unit self-resonance at 4.8 GHz.
      - blocks phase_rms
@@ -162,13 +162,13 @@ run" is the run of ``.ci/run`` whose table is in the README.
        side, detector tap 11 fF. The node budget is met at out only, and the self-resonance is
        5.8 GHz against 8 GHz, so phase_rms stays open.
      - Corner table node budget at tt: in 0.27 C1, out 0.19 C1, mid 0.25 C1 at the -90 degree
-       code; network alone 7.7 degrees at 2.3 GHz.
+       code; network alone 5.9 degrees at 2.3 GHz.
    * - F3
      - The detector crossing missed by 3.0 and 6.6 degrees in the whole circuit.
      - blocks cal_m270
      - Linear limiters, swapped Gilbert cells, a DC preamplifier ahead of the comparator and a
-       filter reset. The whole-circuit error is 3.4 and 3.5 degrees at tt, still above the 1 degree
-       of the plan though within the row's 6 degrees.
+       filter reset. The whole-circuit error is 3.4 and 3.5 degrees at tt and 3.1 at ff_cold, still
+       above the 1 degree of the plan though within the row's 6 degrees.
      - Shifter cal_m90 and cal_m270; ``benches/blocks/detector.sp``: crossing 0.10 degree at tt and
        0.64 at ss_cold, latch-input slope 8.6 and 3.0 mV per degree with 6 mV of signal.
    * - F4
@@ -178,11 +178,13 @@ run" is the run of ``.ci/run`` whose table is in the README.
        for code_90 near 180 at tt. The reference falls to 0.63 and 0.82 of its typical current at
        ss_cold and ss_hot while the units need 1.24 and 1.39 times theirs, so the slow corners
        still never reach -90 degrees. Open, with its attempts in the design notes.
-     - Corner table (code_180 178 and 157 at ss_cold and ss_hot, no code_90).
+     - Corner table (code_180 174 and 147 at ss_cold and ss_hot, no code_90); function 16.0 and
+       15.2 degrees there in the sign-off run.
    * - F5
      - Four of eight mismatch samples ended the -90 degree search on code 255.
      - blocks the mismatch rows
-     - code_90 moved from 216 to 181 at tt, where the phase moves about 1 degree per code.
+     - code_90 moved from 216 to 173 at tt (181 found by the detector in the shifter), where the
+       phase moves about 1 degree per code. The detector's own offset remains (O1).
      - Mismatch rows of the sign-off run.
    * - F6
      - mu of the unit fell to 0.999 at 0.1 to 0.3 GHz at low tuning current.
@@ -197,7 +199,8 @@ run" is the run of ``.ci/run`` whose table is in the README.
      - degrades function
      - The shifter bench prints the switching time and the drift between the halves of the
        measuring window.
-     - Shifter at tt: switching time 32.3 ns worst, drift 1.27 degrees.
+     - Shifter bench of the sign-off run: switching time 31.8 ns worst at tt (32.8 at ff_cold), drift
+       1.25 degrees at tt (1.75 at ff_cold).
    * - F8
      - Peak RF current of a unit device 0.67 of its bias at ff_cold.
      - degrades phase at real drive
@@ -230,7 +233,7 @@ run" is the run of ``.ci/run`` whose table is in the README.
      - code_270 near 15 at the fastest corner, and no window bound fits at code_90 = 220.
      - blocks phase_rms at ff_cold, cal_m90
      - Full scale for code_90 near 180 at tt, window bound 86, state law centred half a code
-       back. code_90 is 98.7 and code_270 17.5 at ff_cold, below the 125 and 25 of the plan, so
+       back. code_90 is 95.4 and code_270 17.5 at ff_cold, below the 125 and 25 of the plan, so
        that case stays open.
      - Corner table; logic testbench (0 failures).
    * - S1

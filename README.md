@@ -34,16 +34,19 @@ corner (core_stability, at least 1):
 
 | Row | tt | ss_cold | ss_hot | ff_cold | Netlist |
 |---|---|---|---|---|---|
-@CORE_ROW@
+| core_stability | 1.007 | 1.003 | 1.004 | 1.011 | extracted |
 
 The layout (`doc/inductor_core_layout.png`, made from the GDS by `scripts/layout_png.py`) places the
 four units as two mirrored pairs around the tuning mirror, whose five devices are interdigitated in a
 common-centroid array with a dummy at each end.
 
 The slow corners do not calibrate: the network never reaches -90 degrees within the DAC's range
-there, so function, phase_rms and the calibration rows miss at ss_cold and ss_hot. phase_rms misses
-at every corner because the network alone is already near the 6 degree limit. The design notes give
-the corner table, the node budget, the power split and the attempts behind each open row.
+there, so function, s21_min and cal_m90 miss at ss_cold and ss_hot. phase_rms misses at every corner,
+because the network alone with ideal codes is already at 5.9 degrees at tt and the detector's crossing
+adds about 3.4 degrees. Under mismatch the detector's untrimmed offset (15.5 degrees one sigma) moves
+both calibration codes, so the mismatch rows of cal_m90 and cal_m270 miss. The design notes give the
+corner table, the node budget, the power split and the attempts behind each open row, and the design
+review lists each case with the run that shows it.
 
 ## Using it
 
