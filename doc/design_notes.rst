@@ -582,9 +582,12 @@ Calibration under mismatch
 --------------------------
 
 In the fixed-seed mismatch run of the sign-off (8 samples at tt) cal_time holds at 428 ns, but the
-calibration points move far: @MM_SUMMARY@ code_90 now sits at 181 at tt, where the phase moves about
-1 degree per code (0.3 in the first circuit), so the code range is no longer the cause. The detector's
-untrimmed offset (15.5 degrees one sigma, see Detector) goes straight into both calibration codes.
+calibration points move far: cal_m90 ranges from 6.2 to 19.2 degrees and cal_m270 from 1.0 to 20.7
+degrees over the 8 samples, and four samples assert cal_error because a search ends on a window
+bound (two of them on code 255 in the -90 search). In one sample the phase of one state never stayed within 1 degree of its final value
+inside its window. code_90 now sits at 181 at tt, where the phase moves about 1 degree per code (0.3
+in the first circuit), so the code range is no longer the cause. The detector's untrimmed offset
+(15.5 degrees one sigma, see Detector) goes straight into both calibration codes.
 
 Unit current at real drive
 --------------------------

@@ -185,7 +185,8 @@ run" is the run of ``.ci/run`` whose table is in the README.
      - blocks the mismatch rows
      - code_90 moved from 216 to 173 at tt (181 found by the detector in the shifter), where the
        phase moves about 1 degree per code. The detector's own offset remains (O1).
-     - Mismatch rows of the sign-off run.
+     - Mismatch rows of the sign-off run: two of eight samples still end the -90 degree search on
+       code 255, and cal_m90 reaches 19.2 degrees, now from the detector's offset.
    * - F6
      - mu of the unit fell to 0.999 at 0.1 to 0.3 GHz at low tuning current.
      - blocks inductor_stability
@@ -212,7 +213,8 @@ run" is the run of ``.ci/run`` whose table is in the README.
      - blocks F4 within power
      - Buffer and balun currents cut. A unit draws 2.4 mA at the -90 degree code at tt, against
        1.5 mA in the plan, because the extracted wiring raises the internal node capacitance.
-     - Power 23.4 mW at code 255 (development split at tt, ``benches/blocks/power_split.sp``).
+     - Power 23.4 mW in the sign-off run; 23.4 mW at code 255 in the development split at tt
+       (``benches/blocks/power_split.sp``).
    * - N1
      - The node budget named no neighbour but the unit ports.
      - blocks phase_rms, s21_min

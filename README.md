@@ -19,14 +19,40 @@ those two codes. There are no coils.
 ## Results
 
 The figures below come from one whole `signoff run signoff/phase_shifter.toml`, run by `.ci/run` on a
-clean clone with 8 cores (@CI_MINUTES@ minutes). The inductor core is drawn and every bench that holds
+clean clone with 8 cores (40 minutes). The inductor core is drawn and every bench that holds
 it (shifter, sparam, power, p1db, noise) takes it extracted with its wiring capacitance; the other
 blocks are schematics with estimated wire loads, and the stability bench judges the lone unit's
-schematic. The run ended `@CI_VERDICT@`. `scripts/results_table.py` makes the table from that
-run's `spec/values.csv`. Every row that is not met stands in `signoff/pending` with its figure and
+schematic. The run ended `SIGNOFF OPEN`. `scripts/results_table.py` makes the table from that
+run's `spec/values.csv` (the last column is edited by hand for the rows not built yet). Every row that is not met stands in `signoff/pending` with its figure and
 reason.
 
-@CI_TABLE@
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | 8 mismatch samples (worst) | Netlist |
+|---|---|---|---|---|---|---|---|
+| function_tt | at most 6 deg | 1.35 |  |  |  |  | extracted core, other blocks schematic |
+| function | at most 6 deg | 1.35 | 16 | 15.2 | 1.32 |  | extracted core, other blocks schematic |
+| phase_rms | at most 6 deg | 9.6 | 16.8 | 17.3 | 8.63 |  | extracted core, other blocks schematic |
+| gain_rms | at most 1.5 dB | 0.436 | 0.359 | 0.793 | 1.09 |  | extracted core, other blocks schematic |
+| s21_min | at least -3 dB | -1.57 | -8.53 | -7.41 | -0.42 |  | extracted core, other blocks schematic |
+| s11_max | at most -8 dB | -12 | -11.3 | -11.6 | -12 |  | extracted core, other blocks schematic |
+| mu_min | at least 1  | 1.15 | 1.19 | 1.19 | 1.11 |  | extracted core, other blocks schematic |
+| cal_time | at most 500 ns | 428 | 429 | 430 | 427 |  | extracted core, other blocks schematic |
+| cal_m90 | at most 6 deg | 3.43 | 41.2 | 29.5 | 3.06 |  | extracted core, other blocks schematic |
+| cal_m270 | at most 6 deg | 3.49 | 0.776 | 4.05 | 3.11 |  | extracted core, other blocks schematic |
+| cal_time_mismatch | at most 500 ns |  |  |  |  | 428 | extracted core, other blocks schematic |
+| cal_m90_mismatch | at most 6 deg |  |  |  |  | 19.2 | extracted core, other blocks schematic |
+| cal_m270_mismatch | at most 6 deg |  |  |  |  | 20.7 | extracted core, other blocks schematic |
+| power | at most 24 mW | 23.4 |  |  |  |  | extracted core, other blocks schematic |
+| p1db (stretch) | at least -16 dBm | -13.1 |  |  |  |  | extracted core, other blocks schematic |
+| noise_figure (stretch) | at most 16 dB | 25.7 |  |  |  |  | extracted core, other blocks schematic |
+| model_agreement | at most 1.5 deg | not measured |  |  |  |  | not built yet |
+| inductor_stability | at least 1  | 1.01 | 1.01 | 1.01 | 1.02 |  | schematic |
+| buffer_stability | at least 1  | 1.15 | 1.19 | 1.19 | 1.11 |  | schematic |
+| bias_startup | at most 1000 ns | 54.5 | 250 | 60.5 | 44.5 |  | schematic |
+| logic_bench | at most 0  | 0 |  |  |  |  | RTL |
+| logic_reset | at most 0  | 0 |  |  |  |  | RTL |
+| flow_violations | at most 0  | not measured |  |  |  |  | not built yet |
+| flow_setup_slack | at least 0 ns | not measured |  |  |  |  | not built yet |
+| flow_hold_slack | at least 0 ns | not measured |  |  |  |  | not built yet |
 
 The drawn core has a configuration of its own, `signoff/inductor_core.toml`: DRC clean, LVS matched,
 and a unit of the extracted core as a two-port at the DAC's code-0 and code-255 currents of each
