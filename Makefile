@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all logic layout layout-png test unit-tests logic-test signoff shifter tables detector-bench mixer-bench comparator-bench unit-bench clean
+.PHONY: all logic layout layout-png test unit-tests logic-test signoff shifter tables detector-bench detector_step-bench mixer-bench comparator-bench detector-offset unit-bench clean
 
 all: logic layout
 

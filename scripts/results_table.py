@@ -15,6 +15,8 @@ CORE_BENCHES = {"shifter", "sparam", "power", "p1db", "noise"}
 
 def view(spec, netlists):
     bench = spec["figure"].split(".")[0]
+    if not netlists:
+        return "not built yet"
     if bench == "logic":
         return "RTL"
     if "layout" in netlists:

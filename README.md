@@ -23,7 +23,7 @@ clean clone with 8 cores (40 minutes). The inductor core is drawn and every benc
 it (shifter, sparam, power, p1db, noise) takes it extracted with its wiring capacitance; the other
 blocks are schematics with estimated wire loads, and the stability bench judges the lone unit's
 schematic. The run ended `SIGNOFF OPEN`. `scripts/results_table.py` makes the table from that
-run's `spec/values.csv` (the last column is edited by hand for the rows not built yet). Every row that is not met stands in `signoff/pending` with its figure and
+run's `spec/values.csv`. Every row that is not met stands in `signoff/pending` with its figure and
 reason.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | 8 mismatch samples (worst) | Netlist |
