@@ -45,32 +45,61 @@ module cal_logic #(
     logic [7:0] low, high, code_90, code_270;
     logic [7:0] low_bound, high_bound;
 
-    // Narrow the interval from the decision on the trial code
-    logic       above;
-    logic [7:0] trial, next_low, next_high;
+    // Narrow the interval for either decision
+    // comp settles only about 2 ns before the logic clock, so every value that depends on it is
+    // computed for both decisions, and comp selects between the two at the end.
+    logic       above, split;
+    logic [7:0] trial;
+    logic [7:0] low_above, high_above, low_below, high_below;
 
     assign trial = code;
     assign above = (phase == SEARCH_90) ? comp : !comp;
+    assign split = low != high;
+    assign low_above = low;
+    assign high_above = split ? trial : high;
+    assign low_below = split ? trial + 8'd1 : low;
+    assign high_below = high;
 
-    always_comb begin
-        next_low = low;
-        next_high = high;
-        if (low != high) begin
-            if (above)
-                next_high = trial;
-            else
-                next_low = trial + 8'd1;
-        end
-    end
+    // Scale the -270 window from either -90 result
+    logic [15:0] product_low_above, product_high_above, product_low_below, product_high_below;
+    logic [7:0]  window_low_above, window_high_above, window_low_below, window_high_below;
 
-    // Scale the -270 window from the -90 result
-    logic [15:0] product_low, product_high;
-    logic [7:0]  window_low, window_high;
+    assign product_low_above = low_above * K270_LO[7:0];
+    assign product_high_above = low_above * K270_HI[7:0];
+    assign product_low_below = low_below * K270_LO[7:0];
+    assign product_high_below = low_below * K270_HI[7:0];
+    // Hold the window to 64 codes, the most that six decisions resolve
+    // At code_90 of 254 and 255, 90/256 of it would give 65 codes.
+    assign window_low_above = product_low_above[15:8];
+    assign window_low_below = product_low_below[15:8];
+    assign window_high_above = (product_high_above[15:8] - window_low_above > 8'd63)
+                               ? window_low_above + 8'd63 : product_high_above[15:8];
+    assign window_high_below = (product_high_below[15:8] - window_low_below > 8'd63)
+                               ? window_low_below + 8'd63 : product_high_below[15:8];
 
-    assign product_low = next_low * K270_LO[7:0];
-    assign product_high = next_low * K270_HI[7:0];
-    assign window_low = product_low[15:8];
-    assign window_high = product_high[15:8];
+    // Select by the decision
+    logic [7:0] next_low, next_high, window_low, window_high, next_trial, window_trial;
+    logic [7:0] next_trial_above, next_trial_below, window_trial_above, window_trial_below;
+    logic       edge_90_above, edge_90_below, edge_270_above, edge_270_below;
+    logic       edge_90, edge_270;
+
+    assign next_trial_above = 8'((9'(low_above) + 9'(high_above)) >> 1);
+    assign next_trial_below = 8'((9'(low_below) + 9'(high_below)) >> 1);
+    assign window_trial_above = 8'((9'(window_low_above) + 9'(window_high_above)) >> 1);
+    assign window_trial_below = 8'((9'(window_low_below) + 9'(window_high_below)) >> 1);
+    assign edge_90_above = low_above == CODE90_LOW[7:0] || low_above == 8'd255;
+    assign edge_90_below = low_below == CODE90_LOW[7:0] || low_below == 8'd255;
+    assign edge_270_above = low_above == low_bound || low_above == high_bound;
+    assign edge_270_below = low_below == low_bound || low_below == high_bound;
+
+    assign next_low = above ? low_above : low_below;
+    assign next_high = above ? high_above : high_below;
+    assign next_trial = above ? next_trial_above : next_trial_below;
+    assign window_low = above ? window_low_above : window_low_below;
+    assign window_high = above ? window_high_above : window_high_below;
+    assign window_trial = above ? window_trial_above : window_trial_below;
+    assign edge_90 = above ? edge_90_above : edge_90_below;
+    assign edge_270 = above ? edge_270_above : edge_270_below;
 
     // Compute the code of the selected state
     logic [7:0]         weight;
@@ -145,23 +174,23 @@ module cal_logic #(
                     if (step != 0) begin
                         low <= next_low;
                         high <= next_high;
-                        code <= 8'((9'(next_low) + 9'(next_high)) >> 1);
+                        code <= next_trial;
                         step <= step - 3'd1;
                     end else if (phase == SEARCH_90) begin
                         // Start the -270 search at the same edge
                         code_90 <= next_low;
-                        if (next_low == CODE90_LOW[7:0] || next_low == 8'd255)
+                        if (edge_90)
                             cal_error <= 1'b1;
                         low <= window_low;
                         high <= window_high;
-                        code <= 8'((9'(window_low) + 9'(window_high)) >> 1);
+                        code <= window_trial;
                         step <= 3'd5;
                         phase <= SEARCH_270;
                     end else begin
                         // Show the found code for one clock so that benches can read it back
                         code_270 <= next_low;
                         code <= next_low;
-                        if (next_low == low_bound || next_low == high_bound)
+                        if (edge_270)
                             cal_error <= 1'b1;
                         searching <= 1'b0;
                         phase <= DONE;

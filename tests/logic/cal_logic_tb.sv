@@ -14,6 +14,22 @@ module cal_logic_tb;
 
     localparam int TONE = 0, STUCK_LOW = 1, STUCK_HIGH = 2;
 
+    // Stand for a crossing that the network never reaches within codes 0 to 255
+    localparam real NO_CROSSING = 1000.0;
+
+    // Weights on the pins in the benches
+    function automatic logic [7:0] pin_weight(input int k);
+        case (k)
+            1: return 8'd80;
+            2: return 8'd128;
+            3: return 8'd160;
+            4: return 8'd183;
+            5: return 8'd201;
+            6: return 8'd217;
+            default: return 8'd233;
+        endcase
+    endfunction
+
     logic       raw_clk = 1'b0;
     logic       clk;
     logic       rst_n = 1'b1;
@@ -58,16 +74,20 @@ module cal_logic_tb;
     assign strobe_clk = raw_clk & strobe;
 
     // Model the detector behind the comparator
-    int crossing_90 = 160;
-    int crossing_270 = 43;
-    int mode = TONE;
-    int strobe_count = 0;
+    // The crossings lie on the code axis and may be fractional. The comparator reports a code as past a
+    // crossing from the first integer code at or above it, and each offset shifts its crossing.
+    real crossing_90 = 160.0;
+    real crossing_270 = 43.0;
+    real offset_90 = 0.0;
+    real offset_270 = 0.0;
+    int  mode = TONE;
+    int  strobe_count = 0;
 
     function automatic logic decision(input int value);
         case (mode)
             STUCK_LOW:  return 1'b0;
             STUCK_HIGH: return 1'b1;
-            default:    return value >= crossing_90 || value < crossing_270;
+            default:    return value >= crossing_90 + offset_90 || value < crossing_270 + offset_270;
         endcase
     endfunction
 
@@ -110,7 +130,31 @@ module cal_logic_tb;
     endfunction
 
     function automatic int window_high(input int found_90);
-        return (found_90 * K270_HI) / 256;
+        int high;
+        high = (found_90 * K270_HI) / 256;
+        if (high > window_low(found_90) + 63)
+            high = window_low(found_90) + 63;
+        return high;
+    endfunction
+
+    function automatic int found_code(input real crossing, input int low, input int high);
+        int result;
+        if (crossing > 256.0)
+            return high;
+        result = int'($ceil(crossing));
+        if (result < low)
+            result = low;
+        if (result > high)
+            result = high;
+        return result;
+    endfunction
+
+    function automatic string crossing_text(input real crossing, input real offset);
+        if (crossing >= NO_CROSSING)
+            return "none";
+        if (offset != 0.0)
+            return $sformatf("%.1f%+.1f", crossing, offset);
+        return $sformatf("%.1f", crossing);
     endfunction
 
     function automatic int expected_code(input int found_90, input int found_270, input int w);
@@ -155,13 +199,11 @@ module cal_logic_tb;
             worst_cycles = cycles;
     endtask
 
-    // Run one calibration and check the codes of all 16 states
-    task automatic calibrate(input string name, input int c90, input int c270, input int detector,
-                             input real phase, input bit error_expected);
-        int  cycles, expected_90, expected_270, strobes_before;
-        real time_ns;
+    // Run one calibration from reset release to cal_done
+    task automatic run_calibration(input real c90, input real c270, input int detector, input real phase,
+                                   output int cycles, output real time_ns);
+        int strobes_before;
 
-        $display("case %s: crossing_90 %0d crossing_270 %0d mode %0d", name, c90, c270, detector);
         crossing_90 = c90;
         crossing_270 = c270;
         mode = detector;
@@ -174,42 +216,80 @@ module cal_logic_tb;
             fail("calibration did not finish");
             return;
         end
-        $display("  cal_done after %0d cycles (%.1f ns), code_90 %0d code_270 %0d cal_error %b",
-                 cycles, time_ns, dut.code_90, dut.code_270, cal_error);
         if (cycles > CYCLE_LIMIT)
             fail($sformatf("%0d cycles exceeds the limit of %0d", cycles, CYCLE_LIMIT));
         if (strobe_count - strobes_before != 14)
             fail($sformatf("%0d comparator strobes instead of 14", strobe_count - strobes_before));
-        if (cal_error !== error_expected)
-            fail($sformatf("cal_error %b, expected %b", cal_error, error_expected));
-
-        if (detector == TONE && !error_expected) begin
-            expected_90 = c90;
-            expected_270 = c270;
-            if (dut.code_90 != expected_90)
-                fail($sformatf("code_90 %0d, expected %0d", dut.code_90, expected_90));
-            if (dut.code_270 != expected_270)
-                fail($sformatf("code_270 %0d, expected %0d", dut.code_270, expected_270));
-        end
-
-        check_states();
     endtask
 
-    task automatic check_states();
+    // Derive the found codes from the detector model
+    task automatic expected_search(input real c90, input real c270, input int detector,
+                                   output int expected_90, output int expected_270);
+        case (detector)
+            STUCK_LOW: begin
+                expected_90 = 255;
+                expected_270 = window_low(expected_90);
+            end
+            STUCK_HIGH: begin
+                expected_90 = CODE90_LOW;
+                expected_270 = window_high(expected_90);
+            end
+            default: begin
+                expected_90 = found_code(c90 + offset_90, CODE90_LOW, 255);
+                expected_270 = found_code(c270 + offset_270, window_low(expected_90),
+                                          window_high(expected_90));
+            end
+        endcase
+    endtask
+
+    // Compare the found codes and cal_error
+    task automatic check_search(input string name, input int expected_90, input int expected_270,
+                                input bit error_expected);
+        if (dut.code_90 != expected_90)
+            fail($sformatf("%s: code_90 %0d, expected %0d", name, dut.code_90, expected_90));
+        if (dut.code_270 != expected_270)
+            fail($sformatf("%s: code_270 %0d, expected %0d", name, dut.code_270, expected_270));
+        if (cal_error !== error_expected)
+            fail($sformatf("%s: cal_error %b, expected %b", name, cal_error, error_expected));
+    endtask
+
+    // Run one calibration and check the codes of all 16 states
+    task automatic calibrate(input string name, input real c90, input real c270, input int detector,
+                             input real phase, input bit error_expected, input bit pin_weights = 1'b0);
+        int  cycles, expected_90, expected_270;
+        real time_ns;
+
+        $display("case %s: crossing_90 %s crossing_270 %s mode %0d", name,
+                 crossing_text(c90, offset_90), crossing_text(c270, offset_270), detector);
+        run_calibration(c90, c270, detector, phase, cycles, time_ns);
+        if (cal_done !== 1'b1)
+            return;
+        $display("  cal_done after %0d cycles (%.1f ns), code_90 %0d code_270 %0d cal_error %b",
+                 cycles, time_ns, dut.code_90, dut.code_270, cal_error);
+
+        expected_search(c90, c270, detector, expected_90, expected_270);
+        check_search(name, expected_90, expected_270, error_expected);
+        check_states(expected_90, expected_270, pin_weights);
+    endtask
+
+    // Step through the 16 states against the state law
+    task automatic check_states(input int found_90, input int found_270, input bit pin_weights);
         int w, expected;
         for (int s = 0; s < 16; s++) begin
             for (int k = 1; k <= 7; k++)
-                weight[k] = $urandom_range(0, 255);
+                weight[k] = pin_weights ? pin_weight(k) : $urandom_range(0, 255);
             // Force exact half steps and the extremes
-            if (s == 5) weight[5] = 8'd128;
-            if (s == 6) weight[6] = 8'd255;
-            if (s == 14) weight[6] = 8'd0;
+            if (!pin_weights) begin
+                if (s == 5) weight[5] = 8'd128;
+                if (s == 6) weight[6] = 8'd255;
+                if (s == 14) weight[6] = 8'd0;
+            end
             state = s[3:0];
             @(posedge clk);
             @(posedge clk);
             #0.5;
             w = (s % 8 == 0) ? 0 : weight[s % 8];
-            expected = expected_code(dut.code_90, dut.code_270, w);
+            expected = expected_code(found_90, found_270, w);
             if (code !== expected[7:0])
                 fail($sformatf("state %0d weight %0d: code %0d, expected %0d", s, w, code, expected));
             if (invert !== s[3])
@@ -217,7 +297,75 @@ module cal_logic_tb;
             if (cal_done !== 1'b1)
                 fail($sformatf("state %0d: cal_done dropped", s));
         end
-        $display("  16 state codes checked");
+        if (pin_weights)
+            $display("  16 state codes checked with the pin weights");
+        else
+            $display("  16 state codes checked with random weights");
+    endtask
+
+    // Calibrate once and check the search alone
+    task automatic search_point(input string name, input real c90, input real c270);
+        int  cycles, expected_90, expected_270;
+        real time_ns;
+        bit  error_expected;
+
+        expected_search(c90, c270, TONE, expected_90, expected_270);
+        error_expected = expected_90 == CODE90_LOW || expected_90 == 255 ||
+                         expected_270 == window_low(expected_90) ||
+                         expected_270 == window_high(expected_90);
+        run_calibration(c90, c270, TONE, $urandom_range(0, 24), cycles, time_ns);
+        check_search($sformatf("%s at %.2f and %.2f", name, c90, c270), expected_90, expected_270,
+                     error_expected);
+    endtask
+
+    // Sweep the -90 crossing over its window and past both bounds
+    task automatic sweep_90(input int first, input int last);
+        int  failures_before;
+        real crossing;
+
+        $display("case sweep of the -90 crossing");
+        failures_before = failures;
+        for (int n = first; n <= last; n++) begin
+            crossing = n - $urandom_range(0, 99) / 100.0;
+            search_point("-90 sweep", crossing, $floor(0.2 * n) + 0.5);
+        end
+        $display("  %0d crossings from code %0d to %0d, %0d failed", last - first + 1, first, last,
+                 failures - failures_before);
+    endtask
+
+    // Sweep the -270 crossing over its window and past both bounds
+    task automatic sweep_270(input string name, input real c90);
+        int  failures_before, found_90, first, last;
+        real crossing;
+
+        $display("case sweep of the -270 crossing at %s", name);
+        found_90 = found_code(c90, CODE90_LOW, 255);
+        first = window_low(found_90) - 2;
+        last = window_high(found_90) + 2;
+        failures_before = failures;
+        for (int n = first; n <= last; n++) begin
+            crossing = n - $urandom_range(0, 99) / 100.0;
+            search_point("-270 sweep", c90, crossing);
+        end
+        $display("  %0d crossings from code %0d to %0d, %0d failed", last - first + 1, first, last,
+                 failures - failures_before);
+    endtask
+
+    // Try the -270 window bounds at every -90 code
+    task automatic sweep_270_bounds();
+        int failures_before, low, high;
+
+        $display("case -270 window bounds at every -90 code");
+        failures_before = failures;
+        for (int found_90 = CODE90_LOW; found_90 <= 255; found_90++) begin
+            low = window_low(found_90);
+            high = window_high(found_90);
+            search_point("-270 bounds", found_90 - 0.5, low - 0.5);
+            search_point("-270 bounds", found_90 - 0.5, low + 0.5);
+            search_point("-270 bounds", found_90 - 0.5, high - 1.5);
+            search_point("-270 bounds", found_90 - 0.5, high - 0.5);
+        end
+        $display("  %0d codes, %0d failed", 256 - CODE90_LOW, failures - failures_before);
     endtask
 
     // Assert reset part way through the -90 or -270 search
@@ -226,8 +374,8 @@ module cal_logic_tb;
         real time_ns;
 
         $display("case reset after %0d cycles of search", cycles_before);
-        crossing_90 = 200;
-        crossing_270 = 50;
+        crossing_90 = 200.0;
+        crossing_270 = 50.0;
         mode = TONE;
         state = 4'd0;
         apply_reset(4.0);
@@ -238,15 +386,15 @@ module cal_logic_tb;
             fail("outputs not cleared at once by reset during the search");
         repeat (2) @(posedge raw_clk);
         #9.0;
-        crossing_90 = 130;
-        crossing_270 = 30;
+        crossing_90 = 130.0;
+        crossing_270 = 30.0;
         rst_n = 1'b1;
         wait_done(cycles, time_ns);
         $display("  cal_done after %0d cycles, code_90 %0d code_270 %0d cal_error %b",
                  cycles, dut.code_90, dut.code_270, cal_error);
         if (cal_done !== 1'b1 || dut.code_90 != 130 || dut.code_270 != 30 || cal_error !== 1'b0)
             fail("wrong result after a reset during the search");
-        check_states();
+        check_states(130, 30, 1'b0);
     endtask
 
     initial begin
@@ -268,7 +416,7 @@ module cal_logic_tb;
         calibrate("200 ratio 0.17", 200, 33, TONE, 11.0, 1'b0);
         calibrate("200 ratio 0.34", 200, 69, TONE, 11.0, 1'b0);
 
-        // Place the crossings of the corner table (tt and ff_cold)
+        // Place integer crossings near tt and ff_cold
         calibrate("tt 178 and 33", 178, 33, TONE, 6.0, 1'b0);
         calibrate("ff_cold 99 and 17", 99, 17, TONE, 15.0, 1'b0);
 
@@ -284,6 +432,34 @@ module cal_logic_tb;
             c270 = $urandom_range(window_low(c90) + 1, window_high(c90) - 1);
             calibrate($sformatf("spread %0d", n), c90, c270, TONE, $urandom_range(0, 24), 1'b0);
         end
+
+        // Place the crossings of the extracted corner table
+        // The slow corners never reach -90 degrees, so the -90 search must end on 255 with cal_error.
+        calibrate("tt", 172.6, 34.4, TONE, 8.0, 1'b0, 1'b1);
+        calibrate("ff_cold", 95.4, 17.5, TONE, 19.0, 1'b0, 1'b1);
+        calibrate("ss_cold", NO_CROSSING, 87.8, TONE, 3.5, 1'b1, 1'b1);
+        calibrate("ss_hot", NO_CROSSING, 65.2, TONE, 22.0, 1'b1, 1'b1);
+
+        // Shift both crossings by detector offsets of either sign
+        for (int corner = 0; corner < 2; corner++)
+            for (int sign_90 = -1; sign_90 <= 1; sign_90 += 2)
+                for (int sign_270 = -1; sign_270 <= 1; sign_270 += 2) begin
+                    offset_90 = 1.5 * sign_90;
+                    offset_270 = 0.7 * sign_270;
+                    if (corner == 0)
+                        calibrate("tt with offsets", 172.6, 34.4, TONE, 10.0, 1'b0, 1'b1);
+                    else
+                        calibrate("ff_cold with offsets", 95.4, 17.5, TONE, 16.0, 1'b0, 1'b1);
+                end
+        offset_90 = 0.0;
+        offset_270 = 0.0;
+
+        // Sweep each crossing across its window
+        // Each crossing is placed 0 to 0.99 of a code below an integer code.
+        sweep_90(CODE90_LOW - 2, 257);
+        sweep_270("tt", 172.6);
+        sweep_270("ff_cold", 95.4);
+        sweep_270_bounds();
 
         // Remove the tone
         calibrate("no tone, comp stuck at 0", 160, 43, STUCK_LOW, 5.0, 1'b1);
