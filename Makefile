@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all logic layout layout-png test unit-tests logic-test signoff shifter tables detector-bench detector_step-bench mixer-bench comparator-bench detector-offset unit-bench clean
+.PHONY: all logic layout layout-png test unit-tests logic-test model-check model-records extracted signoff shifter tables detector-bench detector_step-bench mixer-bench comparator-bench detector-offset unit-bench clean
 
 all: logic layout
 
@@ -27,6 +27,15 @@ unit-tests:
 logic-test:
 	$(MAKE) -C tests/logic
 
+model-check:
+	$(PYTHON) scripts/model_check.py
+
+extracted: layout
+	signoff extract signoff/inductor_core.toml inductor_core --to build/extracted
+
+model-records: extracted
+	$(PYTHON) scripts/model_records.py
+
 signoff: logic layout
 	@mkdir -p build
 	@for config in signoff/*.toml; do \
@@ -36,7 +45,7 @@ signoff: logic layout
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
 	done
 
-test: unit-tests logic-test signoff
+test: unit-tests logic-test model-check signoff
 
 shifter: logic layout
 	signoff sim $(CONFIG) shifter --corner $(CORNER) --samples 0
@@ -60,3 +69,7 @@ detector-offset:
 
 clean:
 	rm -rf build
+
+.PHONY: flow
+flow:
+	$(PYTHON) scripts/flow_logic.py

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole phase shifter: calibration from reset, sixteen states at real drive, then S-parameters."""
 
+import json
 import math
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from fenbeam import design, measure  # noqa: E402
+from fenbeam import blocks, design, measure, model  # noqa: E402
 from fenbeam.bench import (SP_PORTS, BenchError, core_deck, echoed, environment, guarded, preamble,  # noqa: E402
                            read_table, run, set_code)
 
@@ -50,13 +51,14 @@ def transient(env, folder, vdd):
     deck += ["XDUT rf_in rf_out clk rst_n state3 state2 state1 state0 " + " ".join(weight_nodes)
              + " code7 code6 code5 code4 code3 code2 code1 code0 invert strobe cal_done cal_error vdd 0 phase_shifter"]
     saves = ["v(load)", "v(cal_done)", "v(cal_error)", "v(invert)"] + [f"v(code{b})" for b in range(7, -1, -1)]
-    saves += [f"v({design.DRAW_PROBE})"]
+    saves += [f"v({design.DRAW_PROBE})", "v(strobe)", "v(xdut.xcore.xdet.dc_p)", "v(xdut.xcore.xdet.dc_n)"]
     deck += [f".save {' '.join(saves)}",
              f".tran 20p {stop:.4e} 0 20p",
              ".control", "run", f"wrdata transient.txt {' '.join(saves)}", ".endc"]
     run(deck, folder, "transient")
     time, values = read_table(Path(folder) / "transient.txt", len(saves))
-    names = ["out", "done", "error", "invert"] + [f"code{b}" for b in range(7, -1, -1)] + ["probe"]
+    names = ["out", "done", "error", "invert"] + [f"code{b}" for b in range(7, -1, -1)]
+    names += ["probe", "strobe", "dc_p", "dc_n"]
     return time, dict(zip(names, values)), start, window
 
 
@@ -117,6 +119,38 @@ def state_phases(time, waves, start, window, vdd):
               f"{np.median(settled) * 1e9:.1f} ns median over {len(settled)} steps (from the state pins' step, "
               "logic clock included)", flush=True)
     return phases, codes
+
+
+def decisions(time, waves, cal_time, vdd):
+    """Trial code and filtered detector output just ahead of every comparator strobe of the calibration.
+
+    The strobe pin carries the raw clock gated by the logic's enable, so a strobe shows as a high
+    level early in the clock's high half. The first eight decisions belong to the -90 degree search
+    and the next six to the -270 degree search.
+    """
+    trials = []
+    edge = math.ceil(RELEASE / design.CLOCK_PERIOD) * design.CLOCK_PERIOD
+    while edge <= RELEASE + cal_time:
+        if level_at(time, waves["strobe"], edge + design.CLOCK_PERIOD / 8) > vdd / 2:
+            value = level_at(time, waves["dc_p"], edge - 0.2e-9) - level_at(time, waves["dc_n"], edge - 0.2e-9)
+            trials.append((code_at(time, waves, edge - 0.5e-9, vdd), value))
+        edge += design.CLOCK_PERIOD
+    if len(trials) != 14:
+        raise BenchError(f"the calibration made {len(trials)} comparator decisions, not 14")
+    return [(0 if index < 8 else 1, code, value) for index, (code, value) in enumerate(trials)]
+
+
+def phase_model(env, folder, vdd, trials, frequencies):
+    """Fit the model from block simulations at this corner and predict the calibrated phase error."""
+    raw = blocks.characterise(env, folder, vdd)
+    blocks.save(raw, Path(folder) / "model_blocks.json")
+    fitted = model.from_blocks(raw, float(env["SIGNOFF_TEMP"]))
+    fitted.detector = model.fit_detector(fitted, trials)
+    (Path(folder) / "model_detector.json").write_text(json.dumps(fitted.detector.laws))
+    offsets = model.crossing_offsets(fitted)
+    shown = " and ".join("none" if value is None else f"{value:.2f}" for value in offsets)
+    print(f"model: detector crossings {shown} deg from -90 and -270 in the model's network", flush=True)
+    return fitted.predict(frequencies)
 
 
 def small_signal(env, folder, vdd, settings):
@@ -192,6 +226,14 @@ def main():
     print(f"cal_m270_error_deg = {cal_m270:.4f}")
     print(f"shifter: worst phase at {phase_at / 1e9:.3f} GHz, worst gain at {gain_at / 1e9:.3f} GHz; "
           f"network phase {results[16]['net']:.2f} and {results[17]['net']:.2f} deg at the calibration codes")
+
+    # Phase model from block simulations at this corner
+    predicted = phase_model(env, folder, vdd, decisions(time, waves, cal_time, vdd), frequencies)
+    print(f"model: code_90 {predicted['code_90']}, code_270 {predicted['code_270']}, cal_error "
+          f"{int(predicted['cal_error'])}; gain_rms {predicted['gain_rms']:.3f} dB, s21_min "
+          f"{predicted['s21_min']:.2f} dB", flush=True)
+    print(f"model_rms_deg = {predicted['phase_rms']:.4f}")
+    print(f"model_agreement_deg = {abs(predicted['phase_rms'] - phase_rms):.4f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Results table of the README from a sign-off run's values.csv."""
+"""Results table of the README and the datasheet from a sign-off run's values.csv."""
 
 import csv
 import sys
@@ -19,6 +19,10 @@ def view(spec, netlists):
         return "not built yet"
     if bench == "logic":
         return "RTL"
+    if bench == "flow":
+        return "routed logic"
+    if spec["name"] == "model_agreement":
+        return "model against the extracted core"
     if "layout" in netlists:
         return "extracted"
     if bench in CORE_BENCHES:
@@ -26,7 +30,7 @@ def view(spec, netlists):
     return "schematic"
 
 
-def main(values):
+def main(values, style):
     limits = tomllib.loads((ROOT / "signoff/phase_shifter.limits.toml").read_text())
     upper = {spec["name"]: "max" in spec for spec in limits["spec"]}
     found, netlists = {}, {}
@@ -38,8 +42,13 @@ def main(values):
         worse = value > found.get(key, value) if upper.get(row["row"], True) else value < found.get(key, value)
         if key not in found or worse:
             found[key] = value
-    print("| Row | Limit | tt | ss_cold | ss_hot | ff_cold | 8 mismatch samples (worst) | Netlist |")
-    print("|---|---|---|---|---|---|---|---|")
+    head = ["Row", "Limit", "tt", "ss_cold", "ss_hot", "ff_cold", "8 mismatch samples (worst)", "Netlist"]
+    if style == "rst":
+        print(".. list-table::\n   :header-rows: 1\n")
+        print("\n".join(f"   {'*' if k == 0 else ' '} - {name}" for k, name in enumerate(head)))
+    else:
+        print("| " + " | ".join(head) + " |")
+        print("|---" * len(head) + "|")
     for spec in limits["spec"]:
         bound = f"at most {spec['max']:g}" if "max" in spec else f"at least {spec['min']:g}"
         unit = spec.get("unit", "")
@@ -50,9 +59,15 @@ def main(values):
         if not any(cells):
             cells[0] = "not measured"
         stretch = " (stretch)" if spec.get("stretch") else ""
-        print(f"| {spec['name']}{stretch} | {bound} {unit} | " + " | ".join(cells)
-              + f" | {view(spec, netlists.get(spec['name'], set()))} |")
+        row = [f"{spec['name']}{stretch}", f"{bound} {unit}".strip()] + cells
+        row.append(view(spec, netlists.get(spec["name"], set())))
+        if style == "rst":
+            print("\n".join(f"   {'*' if k == 0 else ' '} - {value}".rstrip() for k, value in enumerate(row)))
+        else:
+            print("| " + " | ".join(row) + " |")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/phase_shifter/spec/values.csv")
+    arguments = [argument for argument in sys.argv[1:] if argument != "--rst"]
+    main(arguments[0] if arguments else "build/signoff/phase_shifter/spec/values.csv",
+         "rst" if "--rst" in sys.argv else "markdown")
