@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all logic layout layout-png test unit-tests logic-test model-check model-records extracted signoff shifter tables detector-bench detector_step-bench mixer-bench comparator-bench detector-offset unit-bench clean
+.PHONY: all logic layout layout-png test unit-tests logic-test model-check model-records extracted plots signoff shifter tables detector-bench detector_step-bench mixer-bench comparator-bench detector-offset unit-bench clean
 
 all: logic layout
 
@@ -35,6 +35,9 @@ extracted: layout
 
 model-records: extracted
 	$(PYTHON) scripts/model_records.py
+
+plots:
+	$(PYTHON) scripts/plots.py
 
 signoff: logic layout
 	@mkdir -p build

@@ -210,7 +210,8 @@ adds about 9 fF to each internal node and raises the current that every code nee
 The -90 window's lower bound is code 86. It sits 11 codes above the highest code_180 (74.6 at tt)
 and 9 below the lowest code_90 (95.4 at ff_cold), so both margins exceed 5 codes at the corners that
 reach -90 degrees. The -270 window is 26/256 to 90/256 of code_90 (code_270/code_90 is 0.20 at tt and
-0.18 at ff_cold). The state law takes each found code half a code back, because the search stops on
+0.18 at ff_cold), held to 64 codes, so at code_90 of 254 and 255 its upper bound is one code below
+90/256 of code_90. The state law takes each found code half a code back, because the search stops on
 the first code past each crossing. The logic testbench checks the window edges and the centring.
 
 The slow corners are the main open fault. At ss_cold and ss_hot the network never reaches -90
@@ -388,6 +389,105 @@ The core takes 2.5 mW more than the plan, because a unit draws 2.3 mA at the -90
 (116.9 uA times 19.75) against the plan's 1.5 mA. The extracted wiring raised the current that each
 code needs by about a quarter, and the full scale had to follow to keep code_90 near 180.
 
+Phase model
+-----------
+
+``fenbeam/model.py`` predicts the calibrated phase and gain error of the shifter from the equations
+of its parts, and the shifter bench fits it at every corner and sample from block simulations on the
+same netlist (``fenbeam/blocks.py``, the extracted core included):
+
+- The DAC's tuning current at every code, from the DAC driving the core's mirror.
+- The Z-parameters of a bridging unit and of the shunt pair at 22 codes from 2.2 to 2.6 GHz. Each is
+  reduced to a floating branch 1/(R + jwL) + jwC_across and a shunt G + jwC at each port. The
+  inductance follows 1/L = gm_f gm_r / C_L, where gm of the forward and return devices (3 and 5 times
+  the tuning current) comes from the EKV interpolation with n = 1.3 and a fitted specific current,
+  and C_L, the internal loss (R = g_i L / C_L) and the shunt are tables against the current.
+- The balun's Norton current and 2x2 output admittance in both states, the buffer's input
+  admittance and gain into 50 ohm, the input admittance of each detector tap and the three
+  admittances of the series capacitor cell, each fitted as G + jwC or as a gain with a group delay.
+- The detector's law of each search, D = |v_in| |v_out| (a cos phi + b sin phi) + d, fitted to the
+  filter output just ahead of each of the 14 strobes of the calibration transient over the model's
+  own network phase and node amplitudes. The whole circuit's crossing differs from the detector's
+  block deck (design review F3), so the law is taken where the comparator really decides.
+
+The model solves the six network nodes by nodal analysis, runs both searches decision by decision
+like the logic (windows, bounds and the 64-code hold), applies the state law with the pin weights
+and takes the RMS phase error over the 21 frequencies of the S-parameter deck. At tt its network
+phase agrees with the transistor core within 0.06 degree at nine codes (``make model-check``, schematic
+core), and at the found codes of a tt shifter run its state phases agreed within 0.24 degree at 2.3
+GHz. With an ideal detector (the crossing exactly at -90 and -270 degrees) the model gives 6.24
+degrees at tt, with codes 173 and 35. The fitted law puts the crossings 3.3 and 2.8 degrees above
+-90 and -270 degrees, gives codes 181 and 37 as the logic found, and raises the figure to 9.4
+degrees. The crossing error of the detector is therefore worth about 3.2 degrees of phase_rms at tt.
+
+In a full ``signoff run signoff/phase_shifter.toml`` of the working tree (the same figures as the
+``.ci/run`` named in the README) the model found the logic's codes at every corner:
+
+.. list-table:: Model against the transistors (shifter bench, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Codes found by the logic
+     - Codes found by the model
+     - phase_rms (degree)
+     - Model (degree)
+     - Agreement (degree)
+   * - tt
+     - 181, 37
+     - 181, 37
+     - 9.60
+     - 9.43
+     - 0.17
+   * - ss_cold
+     - 255, 88
+     - 255, 88 (cal_error)
+     - 16.29
+     - 16.19
+     - 0.10
+   * - ss_hot
+     - 255, 70
+     - 255, 70 (cal_error)
+     - 17.34
+     - 17.17
+     - 0.17
+   * - ff_cold
+     - 100, 19
+     - 100, 19
+     - 8.63
+     - 8.44
+     - 0.19
+
+Under mismatch the agreement is poor. Over the eight samples of the same run it ranged from 0.19 to
+8.4 degrees, and the model's codes differed from the logic's in six samples (by up to 26 codes at
+-90 degrees in sample 5). The law is read at the filter, ahead of the comparator, so the comparator's
+own offset (1.7 degrees one sigma, see Detector) and its decisions near zero are not in it, and with
+the detector's offset of 15 degrees a small error in the law moves the found code far along the flat
+part of the phase curve. The specification holds the model to the transistors at the corners only.
+
+Model records
+-------------
+
+``make model-records`` (``scripts/model_records.py``) simulates the blocks at each process for
+every pair of -40, 27 and 105 C with 1.08, 1.2 and 1.32 V (27 sets with the extracted core),
+calibrates each corner at its own condition with the detector law of its shifter run in the sign-off
+run above, and holds the codes. At each corner's own condition it gives back the bench's model
+figure (9.43 degrees at tt, 16.19 at ss_cold), which checks the records against the bench.
+
+Against frequency (``doc/rms_error_model.png``) the phase error at tt and ff_cold is smallest near
+2.5 GHz (under 1.5 degrees) and largest at 2.3 GHz, where the rows are judged; from 2.2 to 2.6 GHz it
+stays below 15 degrees at tt. The gain error rises toward 2.6 GHz, to 1.2 dB at ff_cold.
+
+With the codes held, the error does not survive a change of supply or temperature: from tt's own
+9.4 degrees it goes to 14.1 and 26.9 degrees at 1.08 and 1.32 V, and to 7.6 and 17.3 degrees at
+-40 and 105 C at 1.2 V. The datasheet gives the whole table and asks for a new calibration after
+such a change. This is a failure of the record against the plan's 0.6 degree of drift, and it is
+left open: the units' inductance follows the supply through the DAC's output compliance and the
+units' common-mode levels.
+
+Phase against drive from -35 to -16 dBm was not recorded. The model is small-signal, and a
+drive-dependent unit law needs large-signal block simulations of the unit that were not built; the
+item stands in ``signoff/pending`` as ``model_drive_record``.
+
 Design failures
 ---------------
 
@@ -490,7 +590,33 @@ Design failures
        schematic core).
      - The extracted core has 406 MOS instances where the schematic has 137, because each finger
        pair of the drawn devices is extracted as a device of its own.
-     - Bench given 30 minutes.
+     - Bench given 30 minutes, then 40 once it also runs the phase model's block simulations.
+   * - The logic missed setup by 2.6 ns at the slow corner in the OpenROAD flow.
+     - The comparator settles about 1 ns after the raw clock edge and the logic's clock comes about
+       3 ns after it, so comp reaches the logic only 2 ns before the edge that takes it. In the RTL
+       comp drove the next interval, the window multipliers and the midpoint adder in series.
+     - The next interval, window, midpoint and bound flags are computed for both decisions, and comp
+       selects between them last. The flow then gives 0.34 ns of setup slack and 0.12 ns of hold slack
+       (``make flow``).
+   * - At a found -90 degree code of 254 the -270 degree search returned code 25 with cal_error for a
+       crossing between 25 and 26.
+     - 90/256 of 254 or 255 opens a window of 65 codes, one more than six decisions resolve.
+     - The window is held to 64 codes, so its upper bound is one code lower at those two codes. The
+       logic testbench sweeps the window bounds at every -90 degree code.
+   * - The phase model's network phase was up to 7.6 degrees off the transistors' between the
+       calibration codes at tt, while both calibration points agreed within 0.6 degree.
+     - The model took the DAC as affine in the code. The DAC's current per code falls from 0.73 uA
+       at code 4 to 0.55 uA near code 255 at tt, because its output moves with the mirror's gate
+       voltage, so an affine fit was 4 percent low at mid codes.
+     - The model takes the DAC's current at every code from its block simulation. The network phase
+       then agrees within 0.06 degree at nine codes (``make model-check``).
+   * - A gyrator law with one value of C_L missed the unit's inductance by up to 16 percent at low
+       tuning current.
+     - The measured 1/L rises as the current to the power 1.0 at low current and 1.2 near 50 uA,
+       which no single C_L with the EKV gm law follows; the internal nodes' capacitance and the
+       negative conductance move with the inversion level.
+     - C_L, the internal loss and the port shunt are tabulated against the tuning current from the
+       block simulation and interpolated in log current.
 
 Whole-circuit bench
 -------------------

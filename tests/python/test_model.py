@@ -222,3 +222,25 @@ def test_load_reads_a_saved_file(tmp_path):
     path.write_text(json.dumps({"frequencies": [2.4e9]}))
     with pytest.raises(ValueError):
         model.load(path, 27.0)
+
+
+def test_ideal_network_error_with_its_own_weights():
+    print("model: band error of the ideal network with weights from its own S21")
+    network = ideal_network()
+    inverse_90 = 1 / inductance_at(network, -90)
+    inverse_270 = 1 / inductance_at(network, -270)
+
+    # Make 1/L affine in the code, -90 degrees at code 200 and -270 degrees at code 30
+    slope = (inverse_90 - inverse_270) / 170
+    network.dac = list(inverse_270 + slope * (np.arange(256) - 30))
+    fine = np.linspace(0, 255, 25501)
+    voltage = network.node_voltages(fine, 0, design.FREQUENCY)[:, 0]
+    phase = np.degrees(np.unwrap(np.angle(voltage[:, 4] - voltage[:, 5])))
+    reference = np.interp(200, fine, phase)
+    codes = [200.0]
+    for state in range(1, 8):
+        codes.append(float(np.interp(reference - 22.5 * state, phase, fine)))
+    result = network.errors([(code, 0) for code in codes] + [(code, 1) for code in codes],
+                            list(np.linspace(2.3e9, 2.5e9, 21)))
+    assert result["phase_rms"] == pytest.approx(3.7, abs=0.1)
+    assert result["phase_at"] == 2.3e9

@@ -1,0 +1,461 @@
+Phase shifter datasheet
+=======================
+
+The phase shifter is a 4-bit active phase shifter for 2.3 to 2.5 GHz on IHP SG13G2, one per element
+of a phased-array beamformer. It takes a signal from a 50 ohm source and gives it back into a 50 ohm
+load, shifted by one of sixteen steps of 22.5 degrees. There are no coils. A switched active balun
+gives the 180 degree step, and a differential all-pass network whose inductors are active gyrators
+gives the rest. An 8-bit current DAC tunes the gyrators. At start-up the calibration logic finds the
+DAC codes at which the network gives -90 and -270 degrees at 2.4 GHz, and it derives the code of
+every state from those two codes and seven weights that you tie to the weight pins.
+
+.. code-block:: text
+
+    rf_in ──> balun (CG/CS, 0/180) ──> in_p/in_n ──> all-pass network ──> out_p/out_n ──> buffer ──> rf_out
+                    ^ invert               |          4 inductor units          |
+                    |                      |          ^ tuning current          |
+      bias ────> dac (8 bit) ─> tuning mirror                                    |
+        |                    ^ code[7:0]    └── detector: limiter x2, mixer, RC, StrongARM ──> comp
+    clk, rst_n, state[3:0], weight_1..7[7:0] ──> calibration logic ──> code, invert, strobe, cal_done, cal_error
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply (vdd)
+     - 1.08 to 1.32 V, 1.2 V typical
+   * - Temperature
+     - -40 to 105 C
+   * - Frequency
+     - 2.3 to 2.5 GHz
+   * - Input drive
+     - -25 dBm available from 50 ohm (the drive of every transient bench and of the calibration tone)
+   * - Logic clock
+     - 40 MHz on clk
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - rf_in
+     - input
+     - RF input, 50 ohm, AC-coupled inside
+   * - rf_out
+     - output
+     - RF output into 50 ohm, AC-coupled inside
+   * - clk
+     - input
+     - 40 MHz clock of the calibration logic and the comparator strobe
+   * - rst_n
+     - input
+     - Active-low reset; calibration starts when it is released
+   * - state3 to state0
+     - input
+     - Phase state, 0 to 15; the state is -22.5 degrees times its number
+   * - w1_7 to w7_0
+     - input
+     - Weights w_1 to w_7, eight bits each, most significant bit first; tie them as in the table below
+   * - code7 to code0
+     - output
+     - DAC code in use, for observation
+   * - invert
+     - output
+     - Balun state in use (1 for states 8 to 15)
+   * - strobe
+     - output
+     - Comparator strobe (the clock gated while a search runs), for observation
+   * - cal_done
+     - output
+     - Asserted when both searches have ended; the state pins act from then on
+   * - cal_error
+     - output
+     - Asserted with cal_done when a search ended on a bound of its window
+   * - vdd, vss
+     - supply
+     - Supply and ground
+
+Weight pins
+-----------
+
+State k (k = 1 to 7, and k + 8 with the balun inverted) takes the code
+
+    code_k = code_90 + floor(w_k (code_270 - code_90) / 256)
+
+where code_90 and code_270 are the codes that the searches found. The floor takes both found codes
+half a code back, because each search stops on the first code past its crossing. The weights come
+from the whole circuit's S21 phase at 2.4 GHz against the code, relative to the -90 degree code,
+with the extracted inductor core (the corner table of the design notes, mean of tt and ff_cold).
+Tie the pins to these values:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Weight
+     - w_1
+     - w_2
+     - w_3
+     - w_4
+     - w_5
+     - w_6
+     - w_7
+   * - Value
+     - 80
+     - 128
+     - 160
+     - 183
+     - 201
+     - 217
+     - 233
+
+Calibration
+-----------
+
+Calibration runs once after each release of rst_n, with the 2.4 GHz tone applied at rf_in. The logic
+synchronises the release, then runs two binary searches in the 0 degree balun state:
+
+1. The -90 degree search covers codes 86 to 255 in eight decisions. Code 86 lies above the highest
+   -180 degree code and below the lowest -90 degree code of the corners that reach -90 degrees.
+2. The -270 degree search covers 26/256 to 90/256 of the found -90 degree code, at most 64 codes, in
+   six decisions.
+
+Each decision is one clock. The comparator decides on the rising edge of clk, and the detector's
+filter is shorted for a moment after each code change, so every decision starts from zero. The code
+that each search found is the first code past its crossing. If either search ends on a bound of its
+window (no tone, or the network never reaches the crossing), cal_error is asserted with cal_done and
+the codes are those of the bound. cal_done rises 17 clocks after the release at most (about 428 ns
+from the release at 40 MHz in the shifter bench), and the state pins then select the code at each
+clock edge.
+
+Because the detector runs only during calibration, recalibrate (pulse rst_n with the tone applied)
+after a large change of temperature or supply. The model records below show how far the error moves
+when the codes are held.
+
+State switching
+---------------
+
+A change of the state pins is taken at the next clk edge (3 ns later through the logic's clock delay)
+and the DAC, the units and the balun then settle. The shifter bench measures the switching time from
+the state pins' step until the output phase stays within 1 degree of its final value.
+
+Power
+-----
+
+The supply current is largest at code 255 with the detector running. ``benches/blocks/power_split.sp``
+gives each block its own supply branch there at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power at tt, code 255 (mW)
+   * - Inductor core, with the DAC current through its mirror
+     - 13.44
+   * - Output buffer
+     - 5.02
+   * - Balun
+     - 2.30
+   * - Detector (limiters, mixers, filter, comparator)
+     - 2.24
+   * - Bias
+     - 0.39
+   * - Total
+     - 23.4
+
+The core's share falls with the code, because every unit draws 19.75 times the DAC current.
+
+In the shifter bench, the output phase came within 1 degree of its final value at most 31.8 ns after
+the state pins changed at tt, ss_cold and ss_hot, and 32.8 ns at ff_cold (29.2 ns median at tt,
+logic clock included). Within a state the phase then moved by at most 1.25, 1.49, 1.11 and 1.75
+degrees at tt, ss_cold, ss_hot and ff_cold.
+
+Results
+-------
+
+The table comes from the sign-off run of ``.ci/run`` named in the README, made by
+``scripts/results_table.py --rst`` from its ``spec/values.csv``. The inductor core is drawn and
+taken extracted with its wiring capacitance in every bench that holds it; the other blocks are
+schematics with estimated wire loads. The mismatch column is the worst of 8 fixed-seed samples at
+tt. Every missed row is listed with its cause in the design notes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - 8 mismatch samples (worst)
+     - Netlist
+   * - function_tt
+     - at most 6 deg
+     - 1.35
+     -
+     -
+     -
+     -
+     - extracted core, other blocks schematic
+   * - function
+     - at most 6 deg
+     - 1.35
+     - 15.8
+     - 15.2
+     - 1.32
+     -
+     - extracted core, other blocks schematic
+   * - phase_rms
+     - at most 6 deg
+     - 9.6
+     - 16.3
+     - 17.3
+     - 8.63
+     -
+     - extracted core, other blocks schematic
+   * - gain_rms
+     - at most 1.5 dB
+     - 0.436
+     - 0.36
+     - 0.793
+     - 1.09
+     -
+     - extracted core, other blocks schematic
+   * - s21_min
+     - at least -3 dB
+     - -1.57
+     - -8.53
+     - -7.41
+     - -0.42
+     -
+     - extracted core, other blocks schematic
+   * - s11_max
+     - at most -8 dB
+     - -12
+     - -11.3
+     - -11.6
+     - -12
+     -
+     - extracted core, other blocks schematic
+   * - mu_min
+     - at least 1
+     - 1.15
+     - 1.19
+     - 1.19
+     - 1.11
+     -
+     - extracted core, other blocks schematic
+   * - cal_time
+     - at most 500 ns
+     - 428
+     - 429
+     - 430
+     - 427
+     -
+     - extracted core, other blocks schematic
+   * - cal_m90
+     - at most 6 deg
+     - 3.43
+     - 41.2
+     - 29.5
+     - 3.06
+     -
+     - extracted core, other blocks schematic
+   * - cal_m270
+     - at most 6 deg
+     - 3.49
+     - 0.104
+     - 4.05
+     - 3.11
+     -
+     - extracted core, other blocks schematic
+   * - cal_time_mismatch
+     - at most 500 ns
+     -
+     -
+     -
+     -
+     - 428
+     - extracted core, other blocks schematic
+   * - cal_m90_mismatch
+     - at most 6 deg
+     -
+     -
+     -
+     -
+     - 19.2
+     - extracted core, other blocks schematic
+   * - cal_m270_mismatch
+     - at most 6 deg
+     -
+     -
+     -
+     -
+     - 20.7
+     - extracted core, other blocks schematic
+   * - power
+     - at most 24 mW
+     - 23.4
+     -
+     -
+     -
+     -
+     - extracted core, other blocks schematic
+   * - p1db (stretch)
+     - at least -16 dBm
+     - -13.1
+     -
+     -
+     -
+     -
+     - extracted core, other blocks schematic
+   * - noise_figure (stretch)
+     - at most 16 dB
+     - 25.7
+     -
+     -
+     -
+     -
+     - extracted core, other blocks schematic
+   * - model_agreement
+     - at most 1.5 deg
+     - 0.17
+     - 0.0996
+     - 0.175
+     - 0.19
+     -
+     - model against the extracted core
+   * - inductor_stability
+     - at least 1
+     - 1.01
+     - 1.01
+     - 1.01
+     - 1.02
+     -
+     - schematic
+   * - buffer_stability
+     - at least 1
+     - 1.15
+     - 1.19
+     - 1.19
+     - 1.11
+     -
+     - schematic
+   * - bias_startup
+     - at most 1000 ns
+     - 54.5
+     - 250
+     - 60.5
+     - 44.5
+     -
+     - schematic
+   * - logic_bench
+     - at most 0
+     - 0
+     -
+     -
+     -
+     -
+     - RTL
+   * - logic_reset
+     - at most 0
+     - 0
+     -
+     -
+     -
+     -
+     - RTL
+   * - flow_violations
+     - at most 0
+     - 0
+     -
+     -
+     -
+     -
+     - routed logic
+   * - flow_setup_slack
+     - at least 0 ns
+     - 0.344
+     -
+     -
+     -
+     -
+     - routed logic
+   * - flow_hold_slack
+     - at least 0 ns
+     - 0.122
+     -
+     -
+     -
+     -
+     - routed logic
+
+The slow corners do not calibrate. At ss_cold and ss_hot the network never reaches -90 degrees
+within the DAC's range, so the -90 degree search ends on code 255 with cal_error asserted, and
+function, phase_rms, s21_min and cal_m90 miss there. At tt and ff_cold phase_rms misses because the
+network alone with ideal codes is near 6 degrees and the detector's crossing lies about 3 degrees
+past -90 and -270 degrees. Under mismatch the detector's untrimmed offset moves both calibration
+codes.
+
+Model
+-----
+
+``fenbeam/model.py`` is fitted in every shifter run from block simulations at the same corner and
+predicts the calibrated RMS phase error within 0.2 degree of the transistors at every corner (rows
+model_agreement above). Under mismatch it does not follow the comparator's own offset and is off by
+up to 8.4 degrees. ``make model-records`` gives the records below. Each corner is calibrated at its
+own temperature and supply with the detector law of its shifter run, and the codes are then held.
+
+.. figure:: rms_error_model.png
+
+   RMS phase and gain error against frequency after calibration at each corner (model, from
+   ``make model-records`` and ``make plots``). The band is shaded.
+
+.. list-table:: phase_rms in degrees over 2.3 to 2.5 GHz with the codes held (model)
+   :header-rows: 1
+
+   * - Calibrated at
+     - -40 C, 1.08 / 1.2 / 1.32 V
+     - 27 C, 1.08 / 1.2 / 1.32 V
+     - 105 C, 1.08 / 1.2 / 1.32 V
+   * - tt
+     - 20.0 / 7.6 / 20.4
+     - 14.1 / 9.4 / 26.9
+     - 7.2 / 17.3 / 32.1
+   * - ss_cold
+     - 16.2 / 31.4 / 47.4
+     - 22.5 / 38.0 / 52.1
+     - 31.0 / 44.2 / 55.9
+   * - ss_hot
+     - 12.2 / 15.2 / 33.9
+     - 10.5 / 22.9 / 39.6
+     - 17.2 / 30.5 / 44.3
+   * - ff_cold
+     - 24.3 / 16.0 / 8.4
+     - 20.2 / 9.9 / 14.9
+     - 14.3 / 6.8 / 20.8
+
+The codes do not hold over supply. A change of 0.12 V moves the error by 10 to 17 degrees, and a
+change of temperature alone by up to 10 degrees, so calibrate again after the supply or the
+temperature has moved. The model is small-signal, so it gives no figure of phase against drive.
+
+Curves
+------
+
+.. figure:: states_tt.png
+
+   Phase relative to state 0 and S21 of the sixteen states at tt against frequency, from the
+   S-parameter files of the shifter bench in the same sign-off run (extracted core), drawn by
+   ``scripts/plots.py``.
+
+.. figure:: inductor_core_layout.png
+
+   The drawn inductor core (``scripts/layout_png.py`` from the GDS of ``scripts/layout_core.py``).

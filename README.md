@@ -19,40 +19,43 @@ those two codes. There are no coils.
 ## Results
 
 The figures below come from one whole `signoff run signoff/phase_shifter.toml`, run by `.ci/run` on a
-clean clone with 8 cores (40 minutes). The inductor core is drawn and every bench that holds
+clean clone with 8 cores (CI_MINUTES minutes). The inductor core is drawn and every bench that holds
 it (shifter, sparam, power, p1db, noise) takes it extracted with its wiring capacitance; the other
 blocks are schematics with estimated wire loads, and the stability bench judges the lone unit's
-schematic. The run ended `SIGNOFF OPEN`. `scripts/results_table.py` makes the table from that
-run's `spec/values.csv`. Every row that is not met stands in `signoff/pending` with its figure and
-reason.
+schematic. The logic's rows come from its RTL testbench and from the routed layout of the OpenROAD
+flow, and model_agreement compares the phase model, fitted in each shifter run, with the transistors.
+The run ended `SIGNOFF OPEN`. `scripts/results_table.py` makes the table from that run's
+`spec/values.csv`. Every row that is not met stands in `signoff/pending` with its figure and reason.
+The datasheet (`doc/datasheet.rst`) gives the same table with the ports, the weights, the calibration
+and the model's records.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | 8 mismatch samples (worst) | Netlist |
 |---|---|---|---|---|---|---|---|
 | function_tt | at most 6 deg | 1.35 |  |  |  |  | extracted core, other blocks schematic |
-| function | at most 6 deg | 1.35 | 16 | 15.2 | 1.32 |  | extracted core, other blocks schematic |
-| phase_rms | at most 6 deg | 9.6 | 16.8 | 17.3 | 8.63 |  | extracted core, other blocks schematic |
-| gain_rms | at most 1.5 dB | 0.436 | 0.359 | 0.793 | 1.09 |  | extracted core, other blocks schematic |
+| function | at most 6 deg | 1.35 | 15.8 | 15.2 | 1.32 |  | extracted core, other blocks schematic |
+| phase_rms | at most 6 deg | 9.6 | 16.3 | 17.3 | 8.63 |  | extracted core, other blocks schematic |
+| gain_rms | at most 1.5 dB | 0.436 | 0.36 | 0.793 | 1.09 |  | extracted core, other blocks schematic |
 | s21_min | at least -3 dB | -1.57 | -8.53 | -7.41 | -0.42 |  | extracted core, other blocks schematic |
 | s11_max | at most -8 dB | -12 | -11.3 | -11.6 | -12 |  | extracted core, other blocks schematic |
-| mu_min | at least 1  | 1.15 | 1.19 | 1.19 | 1.11 |  | extracted core, other blocks schematic |
+| mu_min | at least 1 | 1.15 | 1.19 | 1.19 | 1.11 |  | extracted core, other blocks schematic |
 | cal_time | at most 500 ns | 428 | 429 | 430 | 427 |  | extracted core, other blocks schematic |
 | cal_m90 | at most 6 deg | 3.43 | 41.2 | 29.5 | 3.06 |  | extracted core, other blocks schematic |
-| cal_m270 | at most 6 deg | 3.49 | 0.776 | 4.05 | 3.11 |  | extracted core, other blocks schematic |
+| cal_m270 | at most 6 deg | 3.49 | 0.104 | 4.05 | 3.11 |  | extracted core, other blocks schematic |
 | cal_time_mismatch | at most 500 ns |  |  |  |  | 428 | extracted core, other blocks schematic |
 | cal_m90_mismatch | at most 6 deg |  |  |  |  | 19.2 | extracted core, other blocks schematic |
 | cal_m270_mismatch | at most 6 deg |  |  |  |  | 20.7 | extracted core, other blocks schematic |
 | power | at most 24 mW | 23.4 |  |  |  |  | extracted core, other blocks schematic |
 | p1db (stretch) | at least -16 dBm | -13.1 |  |  |  |  | extracted core, other blocks schematic |
 | noise_figure (stretch) | at most 16 dB | 25.7 |  |  |  |  | extracted core, other blocks schematic |
-| model_agreement | at most 1.5 deg | not measured |  |  |  |  | not built yet |
-| inductor_stability | at least 1  | 1.01 | 1.01 | 1.01 | 1.02 |  | schematic |
-| buffer_stability | at least 1  | 1.15 | 1.19 | 1.19 | 1.11 |  | schematic |
+| model_agreement | at most 1.5 deg | 0.17 | 0.0996 | 0.175 | 0.19 |  | model against the extracted core |
+| inductor_stability | at least 1 | 1.01 | 1.01 | 1.01 | 1.02 |  | schematic |
+| buffer_stability | at least 1 | 1.15 | 1.19 | 1.19 | 1.11 |  | schematic |
 | bias_startup | at most 1000 ns | 54.5 | 250 | 60.5 | 44.5 |  | schematic |
-| logic_bench | at most 0  | 0 |  |  |  |  | RTL |
-| logic_reset | at most 0  | 0 |  |  |  |  | RTL |
-| flow_violations | at most 0  | not measured |  |  |  |  | not built yet |
-| flow_setup_slack | at least 0 ns | not measured |  |  |  |  | not built yet |
-| flow_hold_slack | at least 0 ns | not measured |  |  |  |  | not built yet |
+| logic_bench | at most 0 | 0 |  |  |  |  | RTL |
+| logic_reset | at most 0 | 0 |  |  |  |  | RTL |
+| flow_violations | at most 0 | 0 |  |  |  |  | routed logic |
+| flow_setup_slack | at least 0 ns | 0.344 |  |  |  |  | routed logic |
+| flow_hold_slack | at least 0 ns | 0.122 |  |  |  |  | routed logic |
 
 The drawn core has a configuration of its own, `signoff/inductor_core.toml`: DRC clean, LVS matched,
 and a unit of the extracted core as a two-port at the DAC's code-0 and code-255 currents of each
@@ -74,11 +77,17 @@ both calibration codes, so the mismatch rows of cal_m90 and cal_m270 miss. The d
 corner table, the node budget, the power split and the attempts behind each open row, and the design
 review lists each case with the run that shows it.
 
+Four planted faults, each a patch that sign-off applies to a copy, are caught: a crossed mirror
+connection in the layout script (LVS of the core), a negative unit tail (inductor_stability), a -90
+degree window bound of 254 in the logic (logic_bench) and a shunt unit shorted in the network netlist
+(`make model-check`).
+
 ## Using it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with OSDI, Icarus Verilog, KLayout (for the
-layout script), Magic and Netgen (which sign-off runs), Python 3 with NumPy and pytest, and the
-`signoff` command, which is the project's sign-off. Only a run of
+layout script), Magic and Netgen (which sign-off runs), OpenROAD, Yosys and OpenROAD-flow-scripts under
+`$FLOW_HOME` (for the logic's flow), Python 3 with NumPy and pytest (matplotlib for `make plots`
+only), and the `signoff` command, which is the project's sign-off. Only a run of
 `signoff run` whose last line is `SIGNOFF PASS` is signed off; a last line of `SIGNOFF OPEN` means that
 every failing item is on the list in `signoff/pending`.
 
@@ -90,10 +99,21 @@ Draw the inductor core into `build/gds/inductor_core.gds`:
 
     make layout
 
-Run the tests (the unit tests of the measurement code, the logic testbench and `signoff run` on every
-configuration in `signoff/`):
+Run the tests (the unit tests of the measurement code and the model, the logic testbench, the model
+check and `signoff run` on every configuration in `signoff/`):
 
     make test
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make model-check` | Fits the phase model at tt from block simulations of the schematic cells and compares its network phase with the transistor core at nine codes (at most 1 degree apart) |
+| `make flow` | Takes `rtl/cal_logic.sv` through OpenROAD-flow-scripts on ihp-sg13g2 at the slow and fast corners with a 5% derate, and prints violations and slacks. LVS of the logic is left to sign-off, because the flow's own LVS target fails as installed |
+| `make extracted` | Extracts the drawn core into `build/extracted` |
+| `make model-records` | Model records too long for CI: error against frequency from 2.2 to 2.6 GHz at each corner, and the codes of each corner held over temperature and supply |
+| `make plots` | The datasheet's curves from a sign-off run and the model records |
+| `make tables` | gm/ID tables and the corner table of calibration codes |
 
 ## Files
 
@@ -103,8 +123,9 @@ configuration in `signoff/`):
 | `netlists/` | The all-pass network, the detector, the analog core and the whole circuit, which only instantiate leaves |
 | `rtl/` | Calibration logic (SystemVerilog), run in ngspice through d_cosim |
 | `benches/` | Sign-off benches; `benches/blocks/` holds the block decks for development |
-| `fenbeam/` | Measurement code (Fourier phase, RMS errors, mu) and design constants |
-| `scripts/` | gm/ID tables, the corner table of calibration codes, the development runner, the layout script and its PNG |
+| `fenbeam/` | Measurement code (Fourier phase, RMS errors, mu), design constants, the phase model and its block simulations |
+| `flow/` | Configuration and constraints of the logic's OpenROAD flow |
+| `scripts/` | gm/ID tables, the corner table of calibration codes, the development runner, the layout script and its PNG, the logic flow, the model check and records, the plots and the results table |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design notes, the design review and the layout plot |
+| `doc/` | Datasheet, design notes, the design review and the plots |
 | `tests/` | Unit tests, the logic testbench and the planted faults (`tests/faults/`) |
