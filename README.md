@@ -19,7 +19,7 @@ those two codes. There are no coils.
 ## Results
 
 The figures below come from one whole `signoff run signoff/phase_shifter.toml`, run by `.ci/run` on a
-clean clone with 8 cores (CI_MINUTES minutes). The inductor core is drawn and every bench that holds
+clean clone with 8 cores (43 minutes, on commit 21620c2). The inductor core is drawn and every bench that holds
 it (shifter, sparam, power, p1db, noise) takes it extracted with its wiring capacitance; the other
 blocks are schematics with estimated wire loads, and the stability bench judges the lone unit's
 schematic. The logic's rows come from its RTL testbench and from the routed layout of the OpenROAD
