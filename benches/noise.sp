@@ -12,6 +12,7 @@ cin rin rf_in 100p
 cblock rf_out load 100p
 rload load 0 50
 vstrobe strobe 0 0
+vzero zero 0 0
 vinv invert 0 0
 * reference code 202 at typical
 vc7 code7 0 {vdd}
@@ -22,7 +23,7 @@ vc3 code3 0 {vdd}
 vc2 code2 0 0
 vc1 code1 0 {vdd}
 vc0 code0 0 0
-XDUT rf_in rf_out invert code7 code6 code5 code4 code3 code2 code1 code0 strobe comp vdd 0 shifter_core
+XDUT rf_in rf_out invert code7 code6 code5 code4 code3 code2 code1 code0 strobe comp zero vdd 0 shifter_core
 
 .control
 noise v(load) vrf lin 1 2.4G 2.4G

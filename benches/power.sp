@@ -11,6 +11,7 @@ rsrc src rf_in 50
 cblock rf_out load 100p
 rload load 0 50
 vstrobe strobe 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
+vzero zero 0 0
 vinv invert 0 pwl(0 0 150n 0 150.1n {vdd})
 vc7 code7 0 {vdd}
 vc6 code6 0 {vdd}
@@ -20,7 +21,7 @@ vc3 code3 0 {vdd}
 vc2 code2 0 {vdd}
 vc1 code1 0 {vdd}
 vc0 code0 0 {vdd}
-XDUT rf_in rf_out invert code7 code6 code5 code4 code3 code2 code1 code0 strobe comp vdd 0 shifter_core
+XDUT rf_in rf_out invert code7 code6 code5 code4 code3 code2 code1 code0 strobe comp zero vdd 0 shifter_core
 
 .tran 20p 300n 0 20p
 .control

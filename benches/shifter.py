@@ -125,8 +125,10 @@ def decisions(time, waves, cal_time, vdd):
     """Trial code and filtered detector output just ahead of every comparator strobe of the calibration.
 
     The strobe pin carries the raw clock gated by the logic's enable, so a strobe shows as a high
-    level early in the clock's high half. The first eight decisions belong to the -90 degree search
-    and the next six to the -270 degree search.
+    level early in the clock's high half. The first two strobes belong to the first muted trial, whose
+    second edge stores the detector's offset. Eight decisions of the -90 degree search follow, then a
+    muted trial at the found code that stores the offset again, then six decisions of the -270 degree
+    search. Each value is taken less the filter output at the edge that stored the offset it sees.
     """
     trials = []
     edge = math.ceil(RELEASE / design.CLOCK_PERIOD) * design.CLOCK_PERIOD
@@ -135,9 +137,13 @@ def decisions(time, waves, cal_time, vdd):
             value = level_at(time, waves["dc_p"], edge - 0.2e-9) - level_at(time, waves["dc_n"], edge - 0.2e-9)
             trials.append((code_at(time, waves, edge - 0.5e-9, vdd), value))
         edge += design.CLOCK_PERIOD
-    if len(trials) != 14:
-        raise BenchError(f"the calibration made {len(trials)} comparator decisions, not 14")
-    return [(0 if index < 8 else 1, code, value) for index, (code, value) in enumerate(trials)]
+    if len(trials) != 17:
+        raise BenchError(f"the calibration made {len(trials)} comparator strobes, not 17")
+    stored = (trials[1][1], trials[10][1])
+    print(f"shifter: stored detector offset {stored[0] * 1e3:.2f} and {stored[1] * 1e3:.2f} mV at the filter",
+          flush=True)
+    return ([(0, code, value - stored[0]) for code, value in trials[2:10]]
+            + [(1, code, value - stored[1]) for code, value in trials[11:]])
 
 
 def phase_model(env, folder, vdd, trials, frequencies):

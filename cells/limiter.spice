@@ -1,5 +1,5 @@
 * Detector input amplifier
-.subckt limiter in_p in_n out_p out_n vdd vss ibias
+.subckt limiter in_p in_n out_p out_n vdd vss ibias zero
 
 * Every stage is a plain resistively loaded pair and stays out of hard
 * compression at the largest input. A stage that compresses, or a load that
@@ -62,4 +62,12 @@ XL3N vdd out_n vss rppd w=1u l=8.5u b=0
 Cw_s3 s3 vss 2f
 Cw_out_p out_p vss 3f
 Cw_out_n out_n vss 3f
+
+* output mute while the detector's offset is stored
+* The switch sits on the last stage, where the network does not see it. Its 16 um keep the
+* residue of the muted tone near 0.12 of the swing at tt and 0.25 at ss_hot.
+XMI zero_b zero vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNI zero_b zero vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMUTE out_p zero_b out_n vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=4.64p pd=19.04u ps=36.64u $ 16 um, see above
+Cw_zero_b zero_b vss 1f
 .ends limiter

@@ -120,7 +120,9 @@ Calibration
 -----------
 
 Calibration runs once after each release of rst_n, with the 2.4 GHz tone applied at rf_in. The logic
-synchronises the release, then runs two binary searches in the 0 degree balun state:
+synchronises the release and first runs one muted trial, in which the detector's limiters are
+shorted at their outputs and the comparator stores the detector's offset. It then runs two binary
+searches in the 0 degree balun state:
 
 1. The -90 degree search covers codes 86 to 255 in eight decisions. Code 86 lies above the highest
    -180 degree code and below the lowest -90 degree code of the corners that reach -90 degrees.
@@ -131,13 +133,13 @@ Each decision is one clock. The comparator decides on the rising edge of clk, an
 filter is shorted for a moment after each code change, so every decision starts from zero. The code
 that each search found is the first code past its crossing. If either search ends on a bound of its
 window (no tone, or the network never reaches the crossing), cal_error is asserted with cal_done and
-the codes are those of the bound. cal_done rises 17 clocks after the release at most (about 428 ns
+the codes are those of the bound. cal_done rises 19 clocks after the release at most (about 478 ns
 from the release at 40 MHz in the shifter bench), and the state pins then select the code at each
 clock edge.
 
 Because the detector runs only during calibration, recalibrate (pulse rst_n with the tone applied)
 after a large change of temperature or supply. The model records below show how far the error moves
-when the codes are held.
+when the codes are held, and what a new calibration gives.
 
 State switching
 ---------------
@@ -199,7 +201,7 @@ tt. Every missed row is listed with its cause in the design notes.
      - Netlist
    * - function_tt
      - at most 6 deg
-     - 1.35
+     - 1.32
      -
      -
      -
@@ -207,9 +209,9 @@ tt. Every missed row is listed with its cause in the design notes.
      - extracted core, other blocks schematic
    * - function
      - at most 6 deg
-     - 1.35
+     - 1.32
      - 15.8
-     - 15.2
+     - 16.4
      - 1.32
      -
      - extracted core, other blocks schematic
@@ -217,7 +219,7 @@ tt. Every missed row is listed with its cause in the design notes.
      - at most 6 deg
      - 9.6
      - 16.3
-     - 17.3
+     - 18.9
      - 8.63
      -
      - extracted core, other blocks schematic
@@ -225,7 +227,7 @@ tt. Every missed row is listed with its cause in the design notes.
      - at most 1.5 dB
      - 0.436
      - 0.36
-     - 0.793
+     - 0.789
      - 1.09
      -
      - extracted core, other blocks schematic
@@ -234,7 +236,7 @@ tt. Every missed row is listed with its cause in the design notes.
      - -1.57
      - -8.53
      - -7.41
-     - -0.42
+     - -0.421
      -
      - extracted core, other blocks schematic
    * - s11_max
@@ -255,10 +257,10 @@ tt. Every missed row is listed with its cause in the design notes.
      - extracted core, other blocks schematic
    * - cal_time
      - at most 500 ns
-     - 428
-     - 429
-     - 430
-     - 427
+     - 478
+     - 479
+     - 480
+     - 477
      -
      - extracted core, other blocks schematic
    * - cal_m90
@@ -273,7 +275,7 @@ tt. Every missed row is listed with its cause in the design notes.
      - at most 6 deg
      - 3.49
      - 0.104
-     - 4.05
+     - 5.84
      - 3.11
      -
      - extracted core, other blocks schematic
@@ -283,7 +285,7 @@ tt. Every missed row is listed with its cause in the design notes.
      -
      -
      -
-     - 428
+     - 478
      - extracted core, other blocks schematic
    * - cal_m90_mismatch
      - at most 6 deg
@@ -291,7 +293,7 @@ tt. Every missed row is listed with its cause in the design notes.
      -
      -
      -
-     - 19.2
+     - 20.2
      - extracted core, other blocks schematic
    * - cal_m270_mismatch
      - at most 6 deg
@@ -299,7 +301,7 @@ tt. Every missed row is listed with its cause in the design notes.
      -
      -
      -
-     - 20.7
+     - 16
      - extracted core, other blocks schematic
    * - power
      - at most 24 mW
@@ -329,7 +331,7 @@ tt. Every missed row is listed with its cause in the design notes.
      - at most 1.5 deg
      - 0.17
      - 0.0996
-     - 0.175
+     - 0.177
      - 0.19
      -
      - model against the extracted core
@@ -383,7 +385,7 @@ tt. Every missed row is listed with its cause in the design notes.
      - routed logic
    * - flow_setup_slack
      - at least 0 ns
-     - 0.344
+     - 0.351
      -
      -
      -
@@ -391,7 +393,7 @@ tt. Every missed row is listed with its cause in the design notes.
      - routed logic
    * - flow_hold_slack
      - at least 0 ns
-     - 0.122
+     - 0.113
      -
      -
      -
@@ -445,7 +447,28 @@ own temperature and supply with the detector law of its shifter run, and the cod
 
 The codes do not hold over supply. A change of 0.12 V moves the error by 10 to 17 degrees, and a
 change of temperature alone by up to 10 degrees, so calibrate again after the supply or the
-temperature has moved. The model is small-signal, so it gives no figure of phase against drive.
+temperature has moved. Calibrated again at each condition with an ideal detector (the detector law
+of a shifter run holds only at its own condition), the error stays close to its value at the
+corner's own condition:
+
+.. list-table:: phase_rms in degrees over 2.3 to 2.5 GHz, calibrated at each condition with an ideal detector (model)
+   :header-rows: 1
+
+   * - Process
+     - -40 C, 1.08 / 1.2 / 1.32 V
+     - 27 C, 1.08 / 1.2 / 1.32 V
+     - 105 C, 1.08 / 1.2 / 1.32 V
+   * - tt
+     - 7.2 / 6.8 / 5.2
+     - 7.2 / 6.2 / 6.7
+     - 8.2 / 6.1 / 6.1
+   * - ff, best-case passives
+     - 7.0 / 6.7 / 5.9
+     - 7.0 / 7.2 / 5.7
+     - 6.0 / 7.6 / 5.2
+
+At ss with worst-case passives the -90 degree search ends on code 255 at 1.08 and 1.2 V, so those
+rows are not given. The model is small-signal, so it gives no figure of phase against drive.
 
 Curves
 ------

@@ -228,6 +228,13 @@ current (0.60 and 1.06 for the main bias core). The code_90 spread over the corn
    ff_cold, but the slow corners still need more than 255 codes, and ff_cold falls below the 125 of
    the plan. code_270 at ff_cold is 17.5, below the 25 of the plan.
 
+A fourth run checked whether range alone would close the slow corners. With the replica's share
+doubled in a scratch copy of the DAC (``scripts/corner_table.py`` sweep, extracted core), the
+network reaches -90 degrees at code 210 (148 uA) at ss_cold and 224 (186 uA) at ss_hot, but S21 in
+that state is -8.7 and -7.0 dB, and at ss_hot the tuning current flattens near 190 uA, where the
+phase moves 0.1 degree per code. A two-range DAC would therefore meet cal_m90 there and still miss
+s21_min, while the units' headroom (``unit_headroom``) limits the current.
+
 A replica cannot follow the units while their node capacitance (worst-case MIM and wiring at ss)
 and inversion level differ from its own. Closing the slow corners needs either a reference that
 measures an inductor unit (a replica unit in a loop) or a two-range DAC chosen by the first
@@ -480,9 +487,16 @@ stays below 15 degrees at tt. The gain error rises toward 2.6 GHz, to 1.2 dB at 
 With the codes held, the error does not survive a change of supply or temperature: from tt's own
 9.4 degrees it goes to 14.1 and 26.9 degrees at 1.08 and 1.32 V, and to 7.6 and 17.3 degrees at
 -40 and 105 C at 1.2 V. The datasheet gives the whole table and asks for a new calibration after
-such a change. This is a failure of the record against the plan's 0.6 degree of drift, and it is
-left open: the units' inductance follows the supply through the DAC's output compliance and the
+such a change. The units' inductance follows the supply through the DAC's output compliance and the
 units' common-mode levels.
+
+The records also calibrate again at each temperature and supply with an ideal detector, because the
+detector law fitted at a corner's own condition does not carry to another one. At tt the error
+then stays between 5.2 and 8.2 degrees (6.24 at 27 C and 1.2 V with the ideal detector), worst at
+105 C and 1.08 V, and at ff_cold between 5.2 and 7.6 degrees. After a new calibration the error
+therefore moves by up to 1.9 degrees over temperature and supply, against the plan's 0.6 degree.
+That figure is the first attempt at ``model_supply_drift``; the slow corners cannot be judged while
+their -90 degree search fails.
 
 Phase against drive from -35 to -16 dBm was not recorded. The model is small-signal, and a
 drive-dependent unit law needs large-signal block simulations of the unit that were not built; the
@@ -617,6 +631,16 @@ Design failures
        negative conductance move with the inversion level.
      - C_L, the internal loss and the port shunt are tabulated against the tuning current from the
        block simulation and interpolated in log current.
+   * - With one muted trial at code 170 the shifter bench at ss_hot missed cal_m270 by 6.76 degrees
+       (4.05 before the storage).
+     - At ss_hot code 170 lies near -160 degrees, and the mute's residual product was stored as
+       offset (1.30 mV at the filter against 0.18 mV at ss_cold).
+     - A second muted trial at the found -90 degree code before the -270 degree search.
+   * - The offset deck's second comparator reported a flip point that did not depend on its input
+       once the latch gates were coupled through the storage capacitors.
+     - The gates float in the operating point, so a DC input never reached them.
+     - The second comparator stores with the detector in the muted trial, and its input then steps
+       before the decision.
 
 Whole-circuit bench
 -------------------
@@ -713,7 +737,84 @@ degrees over the 8 samples, and four samples assert cal_error because a search e
 bound (two of them on code 255 in the -90 search). In one sample the phase of one state never stayed within 1 degree of its final value
 inside its window. code_90 now sits at 181 at tt, where the phase moves about 1 degree per code (0.3
 in the first circuit), so the code range is no longer the cause. The detector's untrimmed offset
-(15.5 degrees one sigma, see Detector) goes straight into both calibration codes.
+(15.5 degrees one sigma, see Detector) goes straight into both calibration codes. That run is the
+first attempt at the mismatch rows.
+
+The second attempt is the offset storage (see Detector), first built with one muted trial. The
+same 8 samples in the shifter bench (``signoff sim ... shifter --corner tt``, 8 samples) gave:
+
+.. list-table:: Shifter bench over the 8 fixed-seed samples at tt, one muted trial at code 170
+   :header-rows: 1
+
+   * - Sample
+     - code_90
+     - code_270
+     - cal_m90 (degree)
+     - cal_m270 (degree)
+     - Stored offset at the filter (mV)
+   * - 1
+     - 166
+     - 33
+     - 5.01
+     - 6.79
+     - -3.80
+   * - 2
+     - 179
+     - 48
+     - 4.67
+     - 16.01
+     - -50.21
+   * - 3
+     - 253
+     - 37
+     - 8.56
+     - 6.00
+     - 8.58
+   * - 4
+     - 185
+     - 36
+     - 6.98
+     - 2.57
+     - 18.46
+   * - 5
+     - 255 (cal_error)
+     - 25
+     - 20.17
+     - 10.84
+     - 22.19
+   * - 6
+     - 229
+     - 35
+     - 6.47
+     - 5.98
+     - -0.28
+   * - 7
+     - 146
+     - 36
+     - 2.72
+     - 12.79
+     - -8.65
+   * - 8
+     - 172
+     - 41
+     - 0.26
+     - 7.62
+     - 19.02
+
+With the second muted trial in place (``signoff sim ... shifter --corner tt,ss_hot,ff_cold --samples
+5``), samples 1 to 5 gave the same codes and errors, because both trials store nearly the same value.
+Four samples now meet cal_m90 (none did before) and one search ends on a bound (four before), but
+cal_m270 is still missed in five samples, by up to 16.0 degrees. With the block deck's 4.0 degrees
+one sigma on top of the 3.4 degrees of systematic error, misses of this size are expected in a few
+samples, but the -270 degree errors are larger than the deck's spread. The network amplitudes at the taps in the phase model
+(about 9 mV per side at the input and 7 mV at the output at -90 degrees, 17 and 6 mV at -270
+degrees, with under 0.3 mV of common mode) lie within the deck's range, so amplitude is not the
+cause. The cause was not separated. The found -90 degree code also spreads from 146 to 255 over
+the samples, so in sample 5 the network's -90 degree point lies beyond the DAC range. The replica
+core's 2 um slice of the gyrator device is a likely source of that spread and was not simulated
+alone. The next step is a detector that takes each decision as the difference of two half-clock
+samples with the signal path's polarity swapped between them (Z1), which is a further change of
+the detector for its own review.
 
 Unit current at real drive
 --------------------------
@@ -748,20 +849,26 @@ reference and 6 mV of signal per side:
      - tt
      - ss_cold
    * - ``detector.sp``: crossing error (degree)
-     - 0.10
-     - 0.64
-   * - ``detector.sp``: slope at the latch input (mV per degree)
-     - 8.6
-     - 3.0
+     - 0.05
+     - 0.53
+   * - ``detector.sp``: slope at the latch gate (mV per degree)
+     - 6.7
+     - 2.2
    * - ``detector.sp``: current (mA)
-     - 1.86
-     - 1.02
+     - 1.88
+     - 1.03
    * - ``detector_step.sp``: decision changed by a large previous trial
-     - no (0.02 degree of residue)
-     - no (0.09 degree of residue)
+     - no (3.1 degrees of shift at the latch gate)
+     - no (2.25 degrees of shift at the latch gate)
    * - ``comparator.sp``: preamplifier gain
      - 5.2
      -
+
+The decks run the muted trial of the offset storage first (see below). Before the storage the same
+decks gave 0.10 and 0.64 degree of crossing error, 8.6 and 3.0 mV per degree at the latch input and
+0.02 and 0.09 degree of residue after a large trial. The shift that a large trial now leaves at the
+latch gates did not change the decision, and the whole circuit at tt finds the same codes as before
+the storage, but its cause was not separated and it stays listed under ``detector_crossing``.
 
 The filter and the mixer outputs are shorted for 3.6 ns, starting 1.4 ns after each strobe edge
 (``mixer_filter_step.sp`` at tt). The mixer outputs needed their own switch because they held part
@@ -774,8 +881,105 @@ preamplifier output at -88, -90 and -92 degrees, then adds the latch's own offse
 bisection on a second comparator in the same run. One sigma is 15.5 degrees (mean 7.6) against
 the plan's 0.7 degree; the latch part is 1.7 degrees. Switching mismatch on for one device group at
 a time (4 seeds, scratch copies of the cells) put 15.4 degrees in the two mixer quads, about 1 degree
-in the PMOS loads and almost nothing in the RF pairs. The case is entered as O1 in the design review,
-and ``limiter_offset_budget`` stays open.
+in the PMOS loads and almost nothing in the RF pairs. The case is entered as O1 in the design review.
+
+The detector now stores its own offset at every calibration (cases Z1 to Z4 of the design review).
+The logic holds zero high from reset until one clock after the strobe starts. During that trial a
+16 um PMOS across each limiter's output pair mutes the mixers, and the filter is shorted and charged
+exactly as in a search trial. Two 150 fF capacitors sit between the preamplifier outputs and the
+latch gates, and while zero is high and the strobe is low the gates are held on a 26 k/75 k divider.
+The strobe edge that ends the muted trial opens them, so every later decision sees the preamplifier
+output less the stored value. Its decision is ignored. The -270 degree search starts with a muted
+trial of its own at the found -90 degree code, because the mute leaves about 0.12 of the tone per
+limiter at tt and 0.25 at ss_hot, and the product of the two residues is stored with the offset in
+proportion to the cosine of the network phase at the held code. Calibration grows by two clocks.
+
+``make detector-offset`` now runs the muted trial first and fits the crossing at the latch gates at
+6 mV and at 21 mV of signal, beside the crossing at the preamplifier output that the detector would
+have without storage. The second comparator stores with the detector and its input then steps, so
+the bisection finds the latch pair's own offset. Seeds 1 to 8 give:
+
+.. list-table:: ``make detector-offset`` at tt (degree, the mute residue as a fraction of the live swing)
+   :header-rows: 1
+
+   * - Seed
+     - Without storage
+     - Stored, 6 mV
+     - Stored, 21 mV
+     - Latch
+     - Total, 6 mV
+     - Mute residue
+   * - 1
+     - -7.41
+     - -0.62
+     - 0.31
+     - -0.79
+     - -1.41
+     - 0.126
+   * - 2
+     - 39.38
+     - -4.14
+     - -3.67
+     - -0.31
+     - -4.45
+     - 0.123
+   * - 3
+     - -4.58
+     - -2.21
+     - -0.51
+     - 1.10
+     - -1.11
+     - 0.118
+   * - 4
+     - 4.62
+     - -3.91
+     - -0.47
+     - 1.20
+     - -2.71
+     - 0.127
+   * - 5
+     - -10.49
+     - 0.00
+     - 1.11
+     - -3.27
+     - -3.26
+     - 0.118
+   * - 6
+     - 1.71
+     - 0.26
+     - 0.51
+     - -1.75
+     - -1.48
+     - 0.123
+   * - 7
+     - -5.26
+     - 2.80
+     - 1.30
+     - -1.01
+     - 1.79
+     - 0.127
+   * - 8
+     - -19.97
+     - 6.33
+     - 2.00
+     - 1.86
+     - 8.19
+     - 0.118
+   * - One sigma
+     - 17.67
+     - 3.49
+     - 1.74
+     - 1.71
+     - 3.98
+     -
+
+Storage thus brings the detector's untrimmed error from 17.7 to 4.0 degrees one sigma at 6 mV of
+signal. What is left is mostly the mixers' offset, which moves with the tone's amplitude (3.5
+degrees one sigma at 6 mV and 1.7 at 21 mV, case Z1), and the latch pair (1.7 degrees, case Z2).
+The reviewer's draws of a scratch copy gave 12.9 and 1.9 degrees. ``limiter_offset_budget`` stays
+open against the plan's 0.7 degree. At tt without
+mismatch the whole circuit still misses -90 and -270 degrees by 3.43 and 3.49 degrees (shifter bench,
+stored offset -0.06 mV at the filter), so that error is not an offset and storage leaves it.
 
 Block decks across the corners
 ------------------------------

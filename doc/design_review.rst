@@ -251,7 +251,80 @@ run" is the run of ``.ci/run`` whose table is in the README.
        (about 7.6 mV) pass at nearly full gain, and mixer B's quad is driven by the 6 mV signal
        path (97 mV peak to peak at its gates).
      - blocks the cal mismatch rows
-     - None yet. Quads four times larger halve it but move the nominal crossing by 1.9 degrees.
-       Chopping the reference and IF polarity over two searches, hard limiting or a trim step are
-       changes of the detector principle and go to a review of their own before they are built.
-     - ``make detector-offset`` (``benches/blocks/detector_offset.py`` at tt, seeds 1 to 16).
+     - The detector stores its own offset at each calibration, a change reviewed in its own right
+       (cases Z1 to Z4 below). Quads four times larger would halve the offset but move the nominal
+       crossing by 1.9 degrees.
+     - ``make detector-offset`` (``benches/blocks/detector_offset.py`` at tt, seeds 1 to 16), and
+       the shifter's mismatch run. The mismatch rows are still missed (see the design notes).
+
+Review of the detector offset storage
+-------------------------------------
+
+The fix for O1 changes the detector. At reset release the logic holds the new internal signal zero
+high for one trial with the strobe running. A PMOS switch across each limiter's output pair (16 um)
+mutes both mixer inputs, and the filter is shorted and charged exactly as in a search trial. While
+zero is high and the strobe is low, the latch gates sit on a reference behind 150 fF capacitors
+from the preamplifier outputs. The strobe edge that ends the muted trial opens them, so every later
+decision sees the preamplifier output less the stored offset. Calibration grows by one clock. After
+the review the -270 degree search got a muted trial of its own (Z4), so calibration grows by two
+clocks in all.
+
+The change was given, with the requirements and the plan, to a reviewer who had no part in it. The
+reviewer built the storage on scratch copies of the cells and ran 8 fixed mismatch seeds at tt, with
+and without storage on the same draw, and single runs at ss_cold, ss_hot and ff_cold. The untrimmed
+crossing error at 6 mV of signal fell from 12.9 degrees one sigma to 1.9 degrees. The reviewer
+found the timing, kickback (0.03 degree), droop over the calibration (at most 0.04 degree at
+ss_hot), the latch input level at every corner and the network's load unchanged or within limits.
+Storage at start-up does not conflict with untrimmed offsets, because no trim code, pin or outside
+value is involved. The cases below were shown. Built in the project, the same deck over seeds 1 to 8
+(``make detector-offset``) gives 17.7 degrees one sigma without storage and 4.0 degrees with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - The offset left after storage moves with the signal amplitude, so one stored value cannot
+       fit both searches. The quads' offset compresses with their LO swing, which is 12 percent of
+       its working value while muted. Latch excluded, the residue is 1.47 degrees one sigma at 6 mV
+       and 1.16 degrees at 21 mV.
+     - blocks the plan's 0.7 degree, degrades the cal mismatch rows
+     - None within this change. Taking each decision as the difference of two half-clock samples
+       with the signal path's polarity swapped would cancel it at the working amplitude; that is a
+       further change of the detector and was not built.
+     - ``make detector-offset`` (``crossing_stored_deg`` and ``crossing_stored_21mv_deg``).
+       ``limiter_offset_budget`` stays open.
+   * - Z2
+     - The latch pair's own offset is not stored. Divided by the preamplifier gain of 5.2 it is 1.79
+       degrees one sigma over the 8 seeds.
+     - blocks the plan's 0.7 degree
+     - Not built. A single preamplifier cannot take more gain, because the stored offset already
+       reaches -176 mV of its 620 mV swing. A second gain stage with its own storage would divide
+       the latch offset by about 25.
+     - ``make detector-offset`` (``latch_offset_deg``).
+   * - Z3
+     - The storage capacitors (0.95 of the swing reaches the gate) and the mutes' load on the
+       limiter outputs lower the slope at the latch gate at ss_cold from 2.97 to 2.22 mV per
+       degree with 16 um mutes (2.68 with 4 um), against the plan's 3.
+     - degrades the latch's share in degrees
+     - Accepted with 16 um mutes, because Z4 grows faster with a smaller switch. The latch's share
+       in degrees is what counts, and Z2 gives it.
+     - ``make detector-offset`` (``latch_slope_mv_per_deg``), listed in ``detector_crossing``.
+   * - Z4
+     - The mute leaves part of the tone, 0.12 of the swing per limiter at tt and 0.25 at ss_hot,
+       and the residual product is stored as offset. It scales with the cosine of the network phase
+       at the code held in the muted trial (code 170, the first -90 degree trial). At a cosine of 1
+       it gives 0.83 degree at tt, 0.70 at ss_cold and 3.0 at ss_hot.
+     - degrades cal_m90 and cal_m270 where code 170 lies far from -90 degrees
+     - The first build held code 170 for the one muted trial, and the shifter bench at ss_hot then
+       missed cal_m270 by 6.76 degrees (4.05 before the change). The -270 degree search now has its
+       own muted trial at the found -90 degree code, where the cosine is near zero at every corner.
+       The -90 degree search keeps the trial at code 170, which lies about 10 degrees from -90 degrees
+       at tt.
+     - ``make detector-offset`` (``mute_residue``); shifter cal_m270 at ss_hot and the cal rows at
+       every corner.

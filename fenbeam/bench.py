@@ -94,7 +94,7 @@ def set_code(code, invert, vdd):
     return lines + [f"alter vcode{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(8)]
 
 
-CORE_PINS = "rf_in rf_out invert code7 code6 code5 code4 code3 code2 code1 code0 strobe comp vdd"
+CORE_PINS = "rf_in rf_out invert code7 code6 code5 code4 code3 code2 code1 code0 strobe comp zero vdd"
 
 
 def core_wrapper():
@@ -111,7 +111,7 @@ SP_PORTS = ["vp1 p1 0 dc 0 ac 1 portnum=1 z0=50", "cb1 p1 rf_in 100p",
 def core_deck(env, title, vdd, stimulus):
     """Head of a deck of the analog core with DC code pins, up to and including .control."""
     deck = preamble(env, title) + core_wrapper()
-    deck += [f"vdd vdd 0 {vdd}", "vstrobe strobe 0 0"] + stimulus + code_sources(vdd)
+    deck += [f"vdd vdd 0 {vdd}", "vstrobe strobe 0 0", "vzero zero 0 0"] + stimulus + code_sources(vdd)
     return deck + [f"XDUT {CORE_PINS} 0 core_wrapper", ".control"]
 
 

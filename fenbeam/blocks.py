@@ -95,7 +95,7 @@ def ports_deck(env, vdd):
                  f"vfp{drive} fp{drive} 0 dc 0 ac {1 if drive == 'p' else 0}",
                  f"vfn{drive} fn{drive} 0 dc 0 ac {1 if drive == 'n' else 0}",
                  f"cfo{drive} fo{drive} lo{drive} 100p", f"rfo{drive} lo{drive} 0 50",
-                 f"xdet{drive} rp{drive} rn{drive} sp{drive} sn{drive} 0 dco{drive} vdd 0 bb{drive}d bb{drive}e detector",
+                 f"xdet{drive} rp{drive} rn{drive} sp{drive} sn{drive} 0 dco{drive} 0 vdd 0 bb{drive}d bb{drive}e detector",
                  f"vrp{drive} rp{drive} 0 dc 0 ac {1 if drive == 'p' else 0}",
                  f"vrn{drive} rn{drive} 0 dc 0 ac {1 if drive == 'n' else 0}",
                  f"vsp{drive} sp{drive} 0 dc 0 ac {1 if drive == 'p' else 0}",

@@ -4,7 +4,7 @@
 + w2_0 w3_7 w3_6 w3_5 w3_4 w3_3 w3_2 w3_1 w3_0 w4_7 w4_6 w4_5 w4_4 w4_3 w4_2
 + w4_1 w4_0 w5_7 w5_6 w5_5 w5_4 w5_3 w5_2 w5_1 w5_0 w6_7 w6_6 w6_5 w6_4 w6_3
 + w6_2 w6_1 w6_0 w7_7 w7_6 w7_5 w7_4 w7_3 w7_2 w7_1 w7_0 code7 code6 code5
-+ code4 code3 code2 code1 code0 invert strobe_clk cal_done cal_error vdd vss
++ code4 code3 code2 code1 code0 invert strobe_clk cal_done cal_error zero vdd vss
 
 * Logic clock, about 3 ns after the raw clock
 * Nine cells are needed because each gives only 0.35 ns at tt without layout parasitics.
@@ -45,16 +45,16 @@ alogic [
 + w6_0_d w7_7_d w7_6_d w7_5_d w7_4_d w7_3_d w7_2_d w7_1_d w7_0_d ]
 + [
 + code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d invert_d
-+ strobe_d cal_done_d cal_error_d ] cal_logic_vvp
++ strobe_d cal_done_d cal_error_d zero_d ] cal_logic_vvp
 .model cal_logic_vvp d_cosim simulation="ivlng" sim_args=["cal_logic.vvp"] delay=150p
 
 * Output bridges and buffers
 aout [
 + code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d invert_d
-+ cal_done_d cal_error_d strobe_d ]
++ cal_done_d cal_error_d strobe_d zero_d ]
 + [
 + code7_a code6_a code5_a code4_a code3_a code2_a code1_a code0_a invert_a
-+ cal_done_a cal_error_a strobe_en ] bridge_out
++ cal_done_a cal_error_a strobe_en zero_a ] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise=50p t_fall=50p
 xbuf_code7 code7 code7_a vdd vss sg13g2_buf_2
@@ -68,6 +68,7 @@ xbuf_code0 code0 code0_a vdd vss sg13g2_buf_2
 xbuf_invert invert invert_a vdd vss sg13g2_buf_2
 xbuf_cal_done cal_done cal_done_a vdd vss sg13g2_buf_2
 xbuf_cal_error cal_error cal_error_a vdd vss sg13g2_buf_2
+xbuf_zero zero zero_a vdd vss sg13g2_buf_2
 
 * Comparator strobe gated by the enable
 xstrobe strobe_clk clk strobe_en vdd vss sg13g2_and2_1

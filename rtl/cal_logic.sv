@@ -21,7 +21,8 @@ module cal_logic #(
     output logic       invert,
     output logic       strobe,
     output logic       cal_done,
-    output logic       cal_error
+    output logic       cal_error,
+    output logic       zero
 );
 
     localparam logic [1:0] START = 2'd0, SEARCH_90 = 2'd1, SEARCH_270 = 2'd2,
@@ -78,15 +79,13 @@ module cal_logic #(
                                ? window_low_below + 8'd63 : product_high_below[15:8];
 
     // Select by the decision
-    logic [7:0] next_low, next_high, window_low, window_high, next_trial, window_trial;
-    logic [7:0] next_trial_above, next_trial_below, window_trial_above, window_trial_below;
+    logic [7:0] next_low, next_high, window_low, window_high, next_trial;
+    logic [7:0] next_trial_above, next_trial_below;
     logic       edge_90_above, edge_90_below, edge_270_above, edge_270_below;
     logic       edge_90, edge_270;
 
     assign next_trial_above = 8'((9'(low_above) + 9'(high_above)) >> 1);
     assign next_trial_below = 8'((9'(low_below) + 9'(high_below)) >> 1);
-    assign window_trial_above = 8'((9'(window_low_above) + 9'(window_high_above)) >> 1);
-    assign window_trial_below = 8'((9'(window_low_below) + 9'(window_high_below)) >> 1);
     assign edge_90_above = low_above == CODE90_LOW[7:0] || low_above == 8'd255;
     assign edge_90_below = low_below == CODE90_LOW[7:0] || low_below == 8'd255;
     assign edge_270_above = low_above == low_bound || low_above == high_bound;
@@ -97,7 +96,6 @@ module cal_logic #(
     assign next_trial = above ? next_trial_above : next_trial_below;
     assign window_low = above ? window_low_above : window_low_below;
     assign window_high = above ? window_high_above : window_high_below;
-    assign window_trial = above ? window_trial_above : window_trial_below;
     assign edge_90 = above ? edge_90_above : edge_90_below;
     assign edge_270 = above ? edge_270_above : edge_270_below;
 
@@ -159,6 +157,7 @@ module cal_logic #(
             searching <= 1'b0;
             cal_done <= 1'b0;
             cal_error <= 1'b0;
+            zero <= 1'b1;
         end else begin
             case (phase)
                 START: begin
@@ -171,19 +170,27 @@ module cal_logic #(
                 end
 
                 SEARCH_90, SEARCH_270: begin
-                    if (step != 0) begin
+                    // Skip the decision of a muted trial, whose strobe edge stored the offset
+                    if (zero) begin
+                        zero <= 1'b0;
+                        if (phase == SEARCH_270)
+                            code <= 8'((9'(low) + 9'(high)) >> 1);
+                    end else if (step != 0) begin
                         low <= next_low;
                         high <= next_high;
                         code <= next_trial;
                         step <= step - 3'd1;
                     end else if (phase == SEARCH_90) begin
-                        // Start the -270 search at the same edge
+                        // Store the offset again at the found code, then search for -270
+                        // The mute leaves a little of the tone, and its product is stored with the
+                        // offset. It is smallest where the network is near -90 degrees.
                         code_90 <= next_low;
                         if (edge_90)
                             cal_error <= 1'b1;
                         low <= window_low;
                         high <= window_high;
-                        code <= window_trial;
+                        code <= next_low;
+                        zero <= 1'b1;
                         step <= 3'd5;
                         phase <= SEARCH_270;
                     end else begin
@@ -217,10 +224,12 @@ module cal_logic #(
 
     // Retime the strobe enable to the falling edge.
     // It then changes only while the raw clock is low, so the and2 gate never makes a runt pulse.
+    // The strobe starts one clock ahead of the search, so the muted trial is shorted and charged
+    // like every later one before its edge stores the detector's offset.
     always_ff @(negedge clk or negedge reset_sync_n)
         if (!reset_sync_n)
             strobe <= 1'b0;
         else
-            strobe <= searching;
+            strobe <= searching || phase == START;
 
 endmodule

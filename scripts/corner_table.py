@@ -41,7 +41,7 @@ def head(corner, title):
 def core_head(corner, title):
     vdd = CORNERS[corner]["vdd"]
     lines = head(corner, title) + core_wrapper()
-    lines += [f"vdd vdd 0 {vdd}", "vstrobe strobe 0 0", "vrf src 0 dc 0 ac 2", "rsrc src rin 50",
+    lines += [f"vdd vdd 0 {vdd}", "vstrobe strobe 0 0", "vzero zero 0 0", "vrf src 0 dc 0 ac 2", "rsrc src rin 50",
               "cin rin rf_in 100p", "cblock rf_out load 100p", "rload load 0 50"] + code_sources(vdd)
     return lines + [f"XDUT {CORE_PINS} 0 core_wrapper", ".control"]
 

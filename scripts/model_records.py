@@ -21,6 +21,7 @@ OUT = ROOT / "build/model"
 FREQUENCIES = np.linspace(2.2e9, 2.6e9, 41)
 TEMPERATURES = [-40, 27, 105]
 SUPPLIES = [1.08, 1.2, 1.32]
+BAND = list(np.linspace(*design.BAND, 21))
 
 
 def header(corner, temperature, supply):
@@ -101,7 +102,7 @@ def main():
             if (CORNERS[other]["process"], CORNERS[other]["passives"]) == kind:
                 files[(other, temperature, supply)] = path
 
-    # Calibrate at the corner, then hold the codes over temperature and supply
+    # Calibrate at the corner, then hold the codes over temperature and supply, and calibrate again
     rows, curves = [], {}
     for corner in arguments.corners:
         spec = CORNERS[corner]
@@ -118,12 +119,23 @@ def main():
         for temperature in TEMPERATURES:
             for supply in SUPPLIES:
                 moved = model.load(files[(corner, temperature, supply)], temperature)
-                result = moved.errors(settings, list(np.linspace(*design.BAND, 21)))
+                result = moved.errors(settings, BAND)
+
+                # Calibrate again at the new condition with an ideal detector
+                # The detector law fitted at the corner's own condition does not carry to another one.
+                moved.detector = model.Detector()
+                found_90, found_270, moved_error = moved.search()
+                again = moved.errors(moved.state_codes(found_90, found_270), BAND)
                 rows.append({"corner": corner, "temperature": temperature, "supply": supply,
                              "phase_rms": round(result["phase_rms"], 3), "gain_rms": round(result["gain_rms"], 3),
-                             "s21_min": round(result["s21_min"], 2)})
+                             "s21_min": round(result["s21_min"], 2),
+                             "code_90_again": found_90, "code_270_again": found_270,
+                             "cal_error_again": int(moved_error),
+                             "phase_rms_again": round(again["phase_rms"], 3),
+                             "gain_rms_again": round(again["gain_rms"], 3)})
                 print(f"model_records: {corner} calibrated, then {temperature} C {supply} V: phase_rms "
-                      f"{result['phase_rms']:.2f} deg, gain_rms {result['gain_rms']:.2f} dB", flush=True)
+                      f"{result['phase_rms']:.2f} deg, gain_rms {result['gain_rms']:.2f} dB; calibrated there "
+                      f"again: codes {found_90} {found_270}, phase_rms {again['phase_rms']:.2f} deg", flush=True)
     (OUT / "frequency.json").write_text(json.dumps(curves, indent=1))
     with (OUT / "drift.csv").open("w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))

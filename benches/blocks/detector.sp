@@ -17,10 +17,13 @@ rrn rsn ref_n 60
 rsp ssp sig_p 60
 rsn ssn sig_n 60
 
-* strobe gated like the logic does it, edges at 2 ns and 27 ns
+* strobe gated like the logic does it, edges at 2, 27 and 52 ns
 vclk clk 0 pulse(0 {vdd} 2n 100p 100p 12.4n 25n)
 xstb strobe clk vdd vdd 0 sg13g2_and2_1
-xdet ref_p ref_n sig_p sig_n strobe comp vdd_det 0 iblo ibrf detector
+* zero from the logic clock, high until 3 ns after the storing edge at 27 ns
+vzr zraw 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
+xbz zero zraw vdd 0 sg13g2_buf_2
+xdet ref_p ref_n sig_p sig_n strobe comp zero vdd_det 0 iblo ibrf detector
 ccomp comp 0 5f
 
 .options method=gear reltol=1e-4
@@ -44,17 +47,17 @@ foreach sigamp $sigs
     let pn = $phase + 180
     alter @vsp[sin] = [ $vc $sigamp 2.4g 0 0 $phase ]
     alter @vsn[sin] = [ $vc $sigamp 2.4g 0 0 $&pn ]
-    tran 2p 28.5n
+    tran 2p 53.5n
     let dcd = v(xdet.dc_p) - v(xdet.dc_n)
-    let pad = v(xdet.xcomp.pa_p) - v(xdet.xcomp.pa_n)
+    let pad = v(xdet.xcomp.gate_p) - v(xdet.xcomp.gate_n)
     let dcavg = 1
     let paavg = 1
     let decision = -9
-    meas tran dcavg avg dcd from=25.75n to=27n
-    meas tran paavg avg pad from=25.75n to=27n
-    meas tran idet avg i(vdet) from=15n to=25n
-    meas tran vs find v(vdd) at=27n
-    meas tran decision find v(comp) at=28.5n
+    meas tran dcavg avg dcd from=50.75n to=52n
+    meas tran paavg avg pad from=50.75n to=52n
+    meas tran idet avg i(vdet) from=40n to=50n
+    meas tran vs find v(vdd) at=52n
+    meas tran decision find v(comp) at=53.5n
     if (length(dcavg) eq 0) | (decision lt -1)
       let count = $fails + 1
       set fails = "$&count"

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Untrimmed detector crossing error over fixed mismatch seeds."""
+"""Detector crossing error after offset storage over fixed mismatch seeds."""
 
 import os
 import re
@@ -11,8 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches/blocks/detector_offset.sp"
-FIELDS = ["crossing_filter_deg", "crossing_latch_input_deg", "latch_offset_deg", "crossing_deg",
-          "latch_slope_mv_per_deg"]
+FIELDS = ["crossing_plain_deg", "crossing_stored_deg", "crossing_stored_21mv_deg", "latch_offset_deg",
+          "crossing_deg", "latch_slope_mv_per_deg", "mute_residue"]
 
 
 def draw(corner, seed, folder):
@@ -41,7 +41,7 @@ def main():
 
     good = [row for row in rows.values() if len(row) == len(FIELDS)]
     print(f"draws = {len(good)} of {len(rows)}")
-    for name in FIELDS[:4]:
+    for name in FIELDS[:5]:
         values = [row[name] for row in good]
         print(f"{name}_mean = {statistics.mean(values):.3f}")
         print(f"{name}_sigma = {statistics.stdev(values):.3f}")

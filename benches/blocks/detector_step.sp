@@ -12,7 +12,7 @@ vrn rsn 0 dc {0.76*vdd} sin({0.76*vdd} 21m 2.4g 0 0 180)
 rrp rsp ref_p 60
 rrn rsn ref_n 60
 
-* strobe gated like the logic does it, edges at 2, 27 and 52 ns
+* strobe gated like the logic does it, edges at 2, 27, 52 and 77 ns
 vclk clk 0 pulse(0 {vdd} 2n 100p 100p 12.4n 25n)
 xstb strobe clk vdd vdd 0 sg13g2_and2_1
 
@@ -27,8 +27,8 @@ xdly7 clk_dly7 clk_dly6 vdd 0 sg13g2_dlygate4sd3_1
 xdly8 clk_dly8 clk_dly7 vdd 0 sg13g2_dlygate4sd3_1
 xdly9 clk_late clk_dly8 vdd 0 sg13g2_dlygate4sd3_1
 
-* code change on the logic edge after the 27 ns strobe
-vena ena 0 pwl(0 0 15n 0 15.1n {vdd})
+* code change on the logic edge after the 52 ns strobe
+vena ena 0 pwl(0 0 40n 0 40.1n {vdd})
 xflop code_d code_b clk_late ena vdd vdd 0 sg13g2_dfrbp_1
 xcode code code_d vdd 0 sg13g2_buf_2
 
@@ -44,7 +44,10 @@ bsn ssn 0 v = {0.76*vdd} - (v(ama) + (v(amb) - v(ama)) * v(code) / {vdd})
 rsp ssp sig_p 60
 rsn ssn sig_n 60
 
-xdet ref_p ref_n sig_p sig_n strobe comp vdd_det 0 iblo ibrf detector
+* zero from the logic clock, high until 3 ns after the storing edge at 27 ns
+vzr zraw 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
+xbz zero zraw vdd 0 sg13g2_buf_2
+xdet ref_p ref_n sig_p sig_n strobe comp zero vdd_det 0 iblo ibrf detector
 ccomp comp 0 5f
 
 .options method=gear reltol=1e-4
@@ -74,16 +77,16 @@ foreach case 1 2
     end
     alter vpha dc = $first
     alter vphb dc = $near
-    tran 2p 54n
+    tran 2p 79n
     let vh = 0.5 * v(vdd)
-    let pad = v(xdet.xcomp.pa_p) - v(xdet.xcomp.pa_n)
+    let pad = v(xdet.xcomp.gate_p) - v(xdet.xcomp.gate_n)
     let dcd = v(xdet.dc_p) - v(xdet.dc_n)
     meas tran tcode when v(code)=vh rise=1
-    meas tran treset when v(xdet.xfilt.rst_b)=vh rise=1 td=27n
-    meas tran decision1 find v(comp) at=28.5n
-    meas tran decision2 find v(comp) at=53.5n
-    meas tran paavg avg pad from=50.75n to=52n
-    meas tran dcavg avg dcd from=50.75n to=52n
+    meas tran treset when v(xdet.xfilt.rst_b)=vh rise=1 td=52n
+    meas tran decision1 find v(comp) at=53.5n
+    meas tran decision2 find v(comp) at=78.5n
+    meas tran paavg avg pad from=75.75n to=77n
+    meas tran dcavg avg dcd from=75.75n to=77n
     let margin = (treset - tcode) * 1e9
     let pamv = paavg * 1000
     let dcmv = dcavg * 1000

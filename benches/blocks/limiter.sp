@@ -7,7 +7,7 @@ vinp sp 0 dc 0 sin(0 2.5m 2.4g) ac 1
 vinn sn 0 dc 0 sin(0 -2.5m 2.4g)
 rsp sp in_p 50
 rsn sn in_n 50
-xlim in_p in_n out_p out_n vdd 0 ib limiter
+xlim in_p in_n out_p out_n vdd 0 ib 0 limiter
 cloadp out_p 0 15f
 cloadn out_n 0 15f
 

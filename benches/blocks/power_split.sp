@@ -16,6 +16,7 @@ rsrc src rf_in 50
 cblock rf_out load 100p
 rload load 0 50
 vstrobe strobe 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
+vzero zero 0 0
 vinv invert 0 0
 XBIAS vdd_bias 0 ib_balun ib_buffer ib_dac ib_lo ib_rf ib_spare bias
 XBALUN rf_in invert in_p in_n vdd_balun 0 ib_balun balun
@@ -23,7 +24,7 @@ XAP in_p in_n out_p out_n itune vdd_core 0 allpass
 XDAC dvdd dvdd dvdd dvdd dvdd dvdd dvdd dvdd itune vdd_dac 0 ib_dac dac
 vcode dvdd 0 {vdd}
 XBUF out_p out_n rf_out vdd_buf 0 ib_buffer buffer
-XDET in_p in_n out_p out_n strobe comp vdd_det 0 ib_lo ib_rf detector
+XDET in_p in_n out_p out_n strobe comp zero vdd_det 0 ib_lo ib_rf detector
 
 .control
 tran 20p 100n 0 20p

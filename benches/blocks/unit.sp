@@ -1,8 +1,9 @@
 * unit RF current against its bias at the -270 degree code
-XDUT rf_in rf_out inv c7 c6 c5 c4 c3 c2 c1 c0 strobe comp vdd 0 shifter_core
+XDUT rf_in rf_out inv c7 c6 c5 c4 c3 c2 c1 c0 strobe comp zero vdd 0 shifter_core
 vdd vdd 0 {vdd}
 vinv inv 0 0
 vstrobe strobe 0 0
+vzero zero 0 0
 vrf src 0 dc 0 sin(0 35.57m 2.4G)
 rsrc src rf_in 50
 cblock rf_out load 100p

@@ -6,7 +6,7 @@ module cal_logic_tb;
     localparam real PERIOD = 25.0;
     localparam real CLOCK_DELAY = 3.0;
     localparam real COMPARATOR_DELAY = 1.0;
-    localparam int  CYCLE_LIMIT = 19;
+    localparam int  CYCLE_LIMIT = 20;
 
     localparam int CODE90_LOW = 86;
     localparam int K270_LO = 26;
@@ -37,7 +37,7 @@ module cal_logic_tb;
     logic [3:0] state = 4'd0;
     logic [7:0] weight [1:7];
     logic [7:0] code;
-    logic       invert, strobe, cal_done, cal_error;
+    logic       invert, strobe, cal_done, cal_error, zero;
     logic       strobe_clk;
 
     int failures = 0;
@@ -65,7 +65,8 @@ module cal_logic_tb;
         .invert(invert),
         .strobe(strobe),
         .cal_done(cal_done),
-        .cal_error(cal_error)
+        .cal_error(cal_error),
+        .zero(zero)
     );
 
     // Generate the raw and logic clocks
@@ -91,9 +92,10 @@ module cal_logic_tb;
         endcase
     endfunction
 
+    // Give the muted trial the wrong answer, which the logic must not take
     always @(posedge strobe_clk) begin
         strobe_count++;
-        comp <= #(COMPARATOR_DELAY) decision(code);
+        comp <= #(COMPARATOR_DELAY) zero ? !decision(code) : decision(code);
     end
 
     // Report a failure
@@ -104,10 +106,10 @@ module cal_logic_tb;
 
     // Count unknown outputs, sampled mid-cycle
     always @(posedge raw_clk)
-        if (sampling && (^{code, invert, strobe, cal_done, cal_error}) === 1'bx) begin
+        if (sampling && (^{code, invert, strobe, cal_done, cal_error, zero}) === 1'bx) begin
             reset_unknowns++;
             if (reset_unknowns <= 5)
-                $display("  unknown output at %.1f ns: %b", $realtime, {code, invert, strobe, cal_done, cal_error});
+                $display("  unknown output at %.1f ns: %b", $realtime, {code, invert, strobe, cal_done, cal_error, zero});
         end
 
     // Check that registered outputs move only at logic clock edges
@@ -116,7 +118,7 @@ module cal_logic_tb;
     always @(posedge clk) last_rise = $realtime;
     always @(negedge clk) last_fall = $realtime;
 
-    always @(code or invert or cal_done or cal_error)
+    always @(code or invert or cal_done or cal_error or zero)
         if (rst_n && $realtime != last_rise)
             fail("output changed away from a logic clock edge");
 
@@ -181,6 +183,8 @@ module cal_logic_tb;
         #(phase);
         if (code !== 8'd0 || invert !== 1'b0 || strobe !== 1'b0 || cal_done !== 1'b0 || cal_error !== 1'b0)
             fail("outputs not held at 0 during reset");
+        if (zero !== 1'b1)
+            fail("zero not held high during reset");
         rst_n = 1'b1;
     endtask
 
@@ -218,8 +222,12 @@ module cal_logic_tb;
         end
         if (cycles > CYCLE_LIMIT)
             fail($sformatf("%0d cycles exceeds the limit of %0d", cycles, CYCLE_LIMIT));
-        if (strobe_count - strobes_before != 14)
-            fail($sformatf("%0d comparator strobes instead of 14", strobe_count - strobes_before));
+        if (time_ns > 500.0)
+            fail($sformatf("calibration took %.1f ns, more than 500 ns", time_ns));
+        if (strobe_count - strobes_before != 17)
+            fail($sformatf("%0d comparator strobes instead of 17", strobe_count - strobes_before));
+        if (zero !== 1'b0)
+            fail("zero still asserted after calibration");
     endtask
 
     // Derive the found codes from the detector model

@@ -19,7 +19,7 @@ those two codes. There are no coils.
 ## Results
 
 The figures below come from one whole `signoff run signoff/phase_shifter.toml`, run by `.ci/run` on a
-clean clone with 8 cores (43 minutes, on commit 21620c2). The inductor core is drawn and every bench that holds
+clean clone with 8 cores (64 minutes, on commit feb7031, with a development run sharing the cores for its first minutes). The inductor core is drawn and every bench that holds
 it (shifter, sparam, power, p1db, noise) takes it extracted with its wiring capacitance; the other
 blocks are schematics with estimated wire loads, and the stability bench judges the lone unit's
 schematic. The logic's rows come from its RTL testbench and from the routed layout of the OpenROAD
@@ -31,31 +31,31 @@ and the model's records.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | 8 mismatch samples (worst) | Netlist |
 |---|---|---|---|---|---|---|---|
-| function_tt | at most 6 deg | 1.35 |  |  |  |  | extracted core, other blocks schematic |
-| function | at most 6 deg | 1.35 | 15.8 | 15.2 | 1.32 |  | extracted core, other blocks schematic |
-| phase_rms | at most 6 deg | 9.6 | 16.3 | 17.3 | 8.63 |  | extracted core, other blocks schematic |
-| gain_rms | at most 1.5 dB | 0.436 | 0.36 | 0.793 | 1.09 |  | extracted core, other blocks schematic |
-| s21_min | at least -3 dB | -1.57 | -8.53 | -7.41 | -0.42 |  | extracted core, other blocks schematic |
+| function_tt | at most 6 deg | 1.32 |  |  |  |  | extracted core, other blocks schematic |
+| function | at most 6 deg | 1.32 | 15.8 | 16.4 | 1.32 |  | extracted core, other blocks schematic |
+| phase_rms | at most 6 deg | 9.6 | 16.3 | 18.9 | 8.63 |  | extracted core, other blocks schematic |
+| gain_rms | at most 1.5 dB | 0.436 | 0.36 | 0.789 | 1.09 |  | extracted core, other blocks schematic |
+| s21_min | at least -3 dB | -1.57 | -8.53 | -7.41 | -0.421 |  | extracted core, other blocks schematic |
 | s11_max | at most -8 dB | -12 | -11.3 | -11.6 | -12 |  | extracted core, other blocks schematic |
 | mu_min | at least 1 | 1.15 | 1.19 | 1.19 | 1.11 |  | extracted core, other blocks schematic |
-| cal_time | at most 500 ns | 428 | 429 | 430 | 427 |  | extracted core, other blocks schematic |
+| cal_time | at most 500 ns | 478 | 479 | 480 | 477 |  | extracted core, other blocks schematic |
 | cal_m90 | at most 6 deg | 3.43 | 41.2 | 29.5 | 3.06 |  | extracted core, other blocks schematic |
-| cal_m270 | at most 6 deg | 3.49 | 0.104 | 4.05 | 3.11 |  | extracted core, other blocks schematic |
-| cal_time_mismatch | at most 500 ns |  |  |  |  | 428 | extracted core, other blocks schematic |
-| cal_m90_mismatch | at most 6 deg |  |  |  |  | 19.2 | extracted core, other blocks schematic |
-| cal_m270_mismatch | at most 6 deg |  |  |  |  | 20.7 | extracted core, other blocks schematic |
+| cal_m270 | at most 6 deg | 3.49 | 0.104 | 5.84 | 3.11 |  | extracted core, other blocks schematic |
+| cal_time_mismatch | at most 500 ns |  |  |  |  | 478 | extracted core, other blocks schematic |
+| cal_m90_mismatch | at most 6 deg |  |  |  |  | 20.2 | extracted core, other blocks schematic |
+| cal_m270_mismatch | at most 6 deg |  |  |  |  | 16 | extracted core, other blocks schematic |
 | power | at most 24 mW | 23.4 |  |  |  |  | extracted core, other blocks schematic |
 | p1db (stretch) | at least -16 dBm | -13.1 |  |  |  |  | extracted core, other blocks schematic |
 | noise_figure (stretch) | at most 16 dB | 25.7 |  |  |  |  | extracted core, other blocks schematic |
-| model_agreement | at most 1.5 deg | 0.17 | 0.0996 | 0.175 | 0.19 |  | model against the extracted core |
+| model_agreement | at most 1.5 deg | 0.17 | 0.0996 | 0.177 | 0.19 |  | model against the extracted core |
 | inductor_stability | at least 1 | 1.01 | 1.01 | 1.01 | 1.02 |  | schematic |
 | buffer_stability | at least 1 | 1.15 | 1.19 | 1.19 | 1.11 |  | schematic |
 | bias_startup | at most 1000 ns | 54.5 | 250 | 60.5 | 44.5 |  | schematic |
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL |
 | logic_reset | at most 0 | 0 |  |  |  |  | RTL |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed logic |
-| flow_setup_slack | at least 0 ns | 0.344 |  |  |  |  | routed logic |
-| flow_hold_slack | at least 0 ns | 0.122 |  |  |  |  | routed logic |
+| flow_setup_slack | at least 0 ns | 0.351 |  |  |  |  | routed logic |
+| flow_hold_slack | at least 0 ns | 0.113 |  |  |  |  | routed logic |
 
 The drawn core has a configuration of its own, `signoff/inductor_core.toml`: DRC clean, LVS matched,
 and a unit of the extracted core as a two-port at the DAC's code-0 and code-255 currents of each
@@ -72,8 +72,10 @@ common-centroid array with a dummy at each end.
 The slow corners do not calibrate: the network never reaches -90 degrees within the DAC's range
 there, so function, s21_min and cal_m90 miss at ss_cold and ss_hot. phase_rms misses at every corner,
 because the network alone with ideal codes is already at 5.9 degrees at tt and the detector's crossing
-adds about 3.4 degrees. Under mismatch the detector's untrimmed offset (15.5 degrees one sigma) moves
-both calibration codes, so the mismatch rows of cal_m90 and cal_m270 miss. The design notes give the
+adds about 3.4 degrees. The detector stores its own offset in a muted trial ahead of each search,
+which brings the untrimmed error of the detector's block deck from 17.7 to 4.0 degrees one sigma, but
+the whole circuit under mismatch still misses both calibration points in several samples, so the
+mismatch rows of cal_m90 and cal_m270 miss. The design notes give the
 corner table, the node budget, the power split and the attempts behind each open row, and the design
 review lists each case with the run that shows it.
 
