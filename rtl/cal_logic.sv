@@ -84,8 +84,12 @@ module cal_logic #(
     logic       edge_90_above, edge_90_below, edge_270_above, edge_270_below;
     logic       edge_90, edge_270;
 
-    assign next_trial_above = 8'((9'(low_above) + 9'(high_above)) >> 1);
-    assign next_trial_below = 8'((9'(low_below) + 9'(high_below)) >> 1);
+    function automatic logic [7:0] midpoint(input logic [7:0] first, input logic [7:0] last);
+        return 8'((9'(first) + 9'(last)) >> 1);
+    endfunction
+
+    assign next_trial_above = midpoint(low_above, high_above);
+    assign next_trial_below = midpoint(low_below, high_below);
     assign edge_90_above = low_above == CODE90_LOW[7:0] || low_above == 8'd255;
     assign edge_90_below = low_below == CODE90_LOW[7:0] || low_below == 8'd255;
     assign edge_270_above = low_above == low_bound || low_above == high_bound;
@@ -174,7 +178,7 @@ module cal_logic #(
                     if (zero) begin
                         zero <= 1'b0;
                         if (phase == SEARCH_270)
-                            code <= 8'((9'(low) + 9'(high)) >> 1);
+                            code <= midpoint(low, high);
                     end else if (step != 0) begin
                         low <= next_low;
                         high <= next_high;
