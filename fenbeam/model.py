@@ -17,6 +17,8 @@ TARGETS = (-90.0, -270.0)
 CODE90_LOW = 86
 K270 = (26, 90)
 SEARCH_STEPS = (8, 6)
+DRIVE_PASSES = 20
+DRIVE_TOLERANCE = 1e-6
 
 
 # Gyrator law
@@ -52,10 +54,14 @@ class Gyrator:
 
     def admittance(self, current, frequency):
         """2x2 nodal admittance of the ports, broadcast over current and frequency."""
+        return self.driven_admittance(current, frequency, 1.0, 1.0)
+
+    def driven_admittance(self, current, frequency, inverse_ratio, loss_ratio):
+        """admittance() with the branch's 1/L and g_i multiplied by ratios shaped (current, frequency)."""
         current = np.asarray(current, dtype=float)[..., None]
         omega = 2 * math.pi * np.asarray(frequency, dtype=float)
-        inductance = 1 / self.inverse_inductance(current)
-        resistance = self.table(self.loss, current) * inductance / self.table(self.c_load, current)
+        inductance = 1 / (self.inverse_inductance(current) * inverse_ratio)
+        resistance = self.table(self.loss, current) * loss_ratio * inductance / self.table(self.c_load, current)
         across = 1 / (resistance + 1j * omega * inductance) + 1j * omega * self.c_across
         shunt = self.table(self.shunt_g, current) + 1j * omega * self.table(self.shunt_c, current)
         return np.stack([np.stack([shunt + across, -across], -1), np.stack([-across, shunt + across], -1)], -2)
@@ -101,6 +107,57 @@ class Detector:
         return value > 0 if search == 0 else value < 0
 
 
+# Drive law
+@dataclass
+class UnitDrive:
+    """Describing function of one gyrator against the peak voltage A across its ports.
+
+    At tuning current I the branch takes 1/L(I, A) = r_L(I, A) / L(I) and g_i(I, A) = r_g(I, A) g_i(I),
+    while the ports' shunt keeps its small-signal law. Each table holds the ratios at rising amplitudes
+    for one current. They are interpolated in A squared, then in log current, and held beyond the
+    first and last current. An amplitude above the smallest table top has no law and fails.
+    """
+    currents: list
+    amplitudes: list
+    inverse_ratio: list
+    loss_ratio: list
+
+    def ratios(self, current, amplitude):
+        """r_L and r_g, broadcast over current and amplitude."""
+        current, amplitude = np.broadcast_arrays(np.asarray(current, dtype=float), np.asarray(amplitude, dtype=float))
+        top = min(table[-1] for table in self.amplitudes)
+        if not np.all(amplitude <= top):
+            raise ValueError(f"a unit sees {np.max(amplitude) * 1e3:.1f} mV, above the drive law's {top * 1e3:.1f} mV")
+
+        # Interpolate each table at the amplitude
+        square = amplitude ** 2
+        inverse = np.array([np.interp(square, np.square(a), r) for a, r in zip(self.amplitudes, self.inverse_ratio)])
+        loss = np.array([np.interp(square, np.square(a), r) for a, r in zip(self.amplitudes, self.loss_ratio)])
+
+        # Blend the two neighbouring tables in log current
+        # The form a + (b - a) s keeps a law of ones exactly one, which (1 - s) a + s b does not.
+        position = np.interp(np.log(current), np.log(self.currents), np.arange(len(self.currents)))
+        low = np.minimum(np.floor(position).astype(int), len(self.currents) - 2)
+        share = position - low
+
+        def blend(tables):
+            below = np.take_along_axis(tables, low[None], 0)[0]
+            above = np.take_along_axis(tables, low[None] + 1, 0)[0]
+            return below + (above - below) * share
+
+        return blend(inverse), blend(loss)
+
+
+@dataclass
+class DriveLaw:
+    """Describing functions of a bridging unit and of the shunt pair."""
+    unit: UnitDrive
+    shunt: UnitDrive
+
+    def table(self):
+        return {"unit": vars(self.unit), "shunt": vars(self.shunt)}
+
+
 @dataclass
 class Model:
     """The analog core at one corner, and the calibration around it."""
@@ -125,30 +182,8 @@ class Model:
         """Voltages of in_p, in_n, mid_p, mid_n, out_p and out_n per unit source EMF."""
         frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
         current = self.current(np.atleast_1d(code))
-        shape = (current.size, frequency.size)
-        matrix = np.zeros(shape + (6, 6), dtype=complex)
-
-        def stamp(nodes, block):
-            for row, node_row in enumerate(nodes):
-                for column, node_column in enumerate(nodes):
-                    matrix[..., node_row, node_column] += block[..., row, column]
-
-        def port(block):
-            return np.moveaxis(block.admittance(frequency), -1, 0)[None]
-
-        stamp((0, 1), port(self.balun[invert]) + port(self.reference_tap))
-        stamp((4, 5), port(self.buffer) + port(self.signal_tap))
-        c1 = port(self.c1)
-        for top, bottom in ((0, 2), (4, 2), (1, 3), (5, 3)):
-            stamp((top, bottom), np.broadcast_to(c1, shape + (2, 2)))
-        stamp((0, 4), self.unit.admittance(current, frequency))
-        stamp((1, 5), self.unit.admittance(current, frequency))
-        stamp((2, 3), self.shunt.admittance(current, frequency))
-
-        source = np.zeros(shape + (6,), dtype=complex)
-        source[..., 0] = self.balun_current[invert][0].at(frequency)
-        source[..., 1] = self.balun_current[invert][1].at(frequency)
-        return np.linalg.solve(matrix, source[..., None])[..., 0]
+        unit = self.unit.admittance(current, frequency)
+        return self.solve_nodes(current, frequency, invert, unit, unit, self.shunt.admittance(current, frequency))
 
     def network(self, codes):
         """In-to-out phase of the network at 2.4 GHz, unwrapped over the codes, and the node amplitudes."""
@@ -216,6 +251,77 @@ class Model:
         result = self.errors(self.state_codes(code_90, code_270), frequencies)
         result.update({"code_90": code_90, "code_270": code_270, "cal_error": error})
         return result
+
+    # Solution at a drive
+    def solve_nodes(self, current, frequency, invert, unit_p, unit_n, shunt):
+        """Node voltages with the admittances of the two bridging units and the shunt pair given."""
+        shape = (current.size, frequency.size)
+        matrix = np.zeros(shape + (6, 6), dtype=complex)
+
+        def stamp(nodes, block):
+            for row, node_row in enumerate(nodes):
+                for column, node_column in enumerate(nodes):
+                    matrix[..., node_row, node_column] += block[..., row, column]
+
+        def port(block):
+            return np.moveaxis(block.admittance(frequency), -1, 0)[None]
+
+        stamp((0, 1), port(self.balun[invert]) + port(self.reference_tap))
+        stamp((4, 5), port(self.buffer) + port(self.signal_tap))
+        c1 = port(self.c1)
+        for top, bottom in ((0, 2), (4, 2), (1, 3), (5, 3)):
+            stamp((top, bottom), np.broadcast_to(c1, shape + (2, 2)))
+        stamp((0, 4), unit_p)
+        stamp((1, 5), unit_n)
+        stamp((2, 3), shunt)
+
+        source = np.zeros(shape + (6,), dtype=complex)
+        source[..., 0] = self.balun_current[invert][0].at(frequency)
+        source[..., 1] = self.balun_current[invert][1].at(frequency)
+        return np.linalg.solve(matrix, source[..., None])[..., 0]
+
+    def driven_voltages(self, code, invert, frequency, emf, law, passes=DRIVE_PASSES):
+        """node_voltages at a peak source EMF with every unit on the drive law, and the last change.
+
+        Each pass takes the peak voltage across each unit from the solve before, scales the unit's 1/L
+        and loss by the law's ratios at that voltage and solves the network again. The change is the
+        largest move of a node voltage in the last pass over the largest node voltage.
+        """
+        frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+        current = self.current(np.atleast_1d(code))
+        voltage = Model.node_voltages(self, code, invert, frequency)
+        change = math.inf
+        for _ in range(passes):
+            across = [emf * np.abs(voltage[..., top] - voltage[..., bottom])
+                      for top, bottom in ((0, 4), (1, 5), (2, 3))]
+            blocks = [(self.unit, law.unit), (self.unit, law.unit), (self.shunt, law.shunt)]
+            admittances = [gyrator.driven_admittance(current, frequency, *table.ratios(current[:, None], span))
+                           for (gyrator, table), span in zip(blocks, across)]
+            solved = self.solve_nodes(current, frequency, invert, *admittances)
+            change = float(np.max(np.max(np.abs(solved - voltage), -1) / np.max(np.abs(solved), -1)))
+            voltage = solved
+        return voltage, change
+
+    def at_drive(self, law, emf):
+        """The same model with every solve at a peak source EMF on the drive law."""
+        return DrivenModel(**{**vars(self), "law": law, "emf": emf})
+
+
+@dataclass
+class DrivenModel(Model):
+    """Model whose network, search and S21 are solved at one source EMF; a solve that has not settled fails."""
+    law: DriveLaw = None
+    emf: float = 0.0
+    worst_change: float = 0.0
+
+    def node_voltages(self, code, invert, frequency):
+        if self.law is None:
+            raise ValueError("a driven model needs a drive law")
+        voltage, change = self.driven_voltages(code, invert, frequency, self.emf, self.law)
+        if not change <= DRIVE_TOLERANCE:
+            raise ValueError(f"drive solve at {self.emf * 1e3:.2f} mV EMF still moved {change:.2g} in its last pass")
+        self.worst_change = max(self.worst_change, change)
+        return voltage
 
 
 # Parameters from the block simulations
@@ -303,6 +409,61 @@ def from_blocks(raw, temperature):
                  c1=c1)
 
 
+def fit_unit_drive(gyrator, currents, amplitudes, admittances, name="unit", frequency=design.FREQUENCY):
+    """Drive law of one gyrator from its differential admittance y = (i_a - i_b) / 2 (v_a - v_b).
+
+    y is measured at rising amplitudes per current, the first one small. Its change from that first
+    value is put on the branch, y(A) - y(A_0) = Y_branch(A) - Y_branch, with the ports' shunt held.
+    """
+    omega = 2 * math.pi * frequency
+    inverse_ratio, loss_ratio = [], []
+    for current, measured in zip(currents, admittances):
+        measured = complex_array(measured)
+        inductance = 1 / gyrator.inverse_inductance(current)
+        resistance = gyrator.table(gyrator.loss, current) * inductance / gyrator.table(gyrator.c_load, current)
+        branch = 1 / (resistance + 1j * omega * inductance)
+        series = 1 / (branch + measured - measured[0])
+        inverse_ratio.append([1.0] + (inductance * omega / series[1:].imag).tolist())
+        loss_ratio.append([1.0] + ((series[1:].real * omega / series[1:].imag) / (resistance / inductance)).tolist())
+    return unit_drive({"currents": list(currents), "amplitudes": [list(a) for a in amplitudes],
+                       "inverse_ratio": inverse_ratio, "loss_ratio": loss_ratio}, name)
+
+
+def fit_drive(fitted, raw):
+    """Drive law of the bridging unit and the shunt pair from the raw results of the drive decks."""
+    missing = [key for key in ("currents", "unit", "shunt") if key not in raw]
+    missing += [f"{name} {key}" for name in ("unit", "shunt") for key in ("amplitudes", "admittance")
+                if name in raw and key not in raw[name]]
+    if missing:
+        raise ValueError(f"drive results lack {', '.join(missing)}")
+    return DriveLaw(*(fit_unit_drive(gyrator, raw["currents"], raw[name]["amplitudes"], raw[name]["admittance"], name)
+                      for gyrator, name in ((fitted.unit, "unit"), (fitted.shunt, "shunt"))))
+
+
+def unit_drive(table, name):
+    """UnitDrive from a saved table; tables that do not line up, fall or are not finite fail."""
+    try:
+        currents = np.asarray(table["currents"], dtype=float)
+        columns = [[np.asarray(row, dtype=float) for row in table[key]]
+                   for key in ("amplitudes", "inverse_ratio", "loss_ratio")]
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"drive law {name} is garbled: {error!r}") from error
+    rising = currents.ndim == 1 and currents.size >= 2 and np.all(np.diff(currents) > 0)
+    if not (rising and np.all(np.isfinite(currents))):
+        raise ValueError(f"drive law {name} needs at least two finite rising currents")
+    for amplitude, inverse, loss in zip(*columns):
+        if not (amplitude.ndim == 1 and amplitude.size >= 2 and amplitude.shape == inverse.shape == loss.shape):
+            raise ValueError(f"drive law {name} has a table whose amplitudes and ratios do not line up")
+        if not (np.all(np.isfinite(amplitude)) and np.all(np.diff(amplitude) > 0) and amplitude[0] >= 0):
+            raise ValueError(f"drive law {name} has amplitudes that are not finite and rising")
+        if not (np.all(np.isfinite(inverse)) and np.all(inverse > 0) and np.all(np.isfinite(loss))):
+            raise ValueError(f"drive law {name} has a ratio that is not finite, or a 1/L ratio that is not positive")
+    if not all(len(column) == currents.size for column in columns):
+        raise ValueError(f"drive law {name} has {currents.size} currents and tables of another count")
+    return UnitDrive(currents=currents.tolist(), amplitudes=[a.tolist() for a in columns[0]],
+                     inverse_ratio=[r.tolist() for r in columns[1]], loss_ratio=[r.tolist() for r in columns[2]])
+
+
 def load(path, temperature):
     """Model from a saved file of block results; a missing or garbled file fails."""
     path = Path(path)
@@ -313,6 +474,20 @@ def load(path, temperature):
     except json.JSONDecodeError as error:
         raise ValueError(f"garbled block results in {path.name}: {error}") from error
     return from_blocks(raw, temperature)
+
+
+def load_drive(path):
+    """Drive law from a saved file; a missing or garbled file fails."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"no drive law at {path}")
+    try:
+        raw = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"garbled drive law in {path.name}: {error}") from error
+    if not isinstance(raw, dict) or not all(isinstance(raw.get(name), dict) for name in ("unit", "shunt")):
+        raise ValueError(f"drive law in {path.name} needs a unit and a shunt table")
+    return DriveLaw(unit_drive(raw["unit"], "unit"), unit_drive(raw["shunt"], "shunt"))
 
 
 def negated(transfer):
