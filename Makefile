@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all logic layout layout-png test unit-tests logic-test model-check model-records extracted plots signoff shifter tables detector-bench detector_step-bench mixer-bench comparator-bench detector-offset unit-bench clean
+.PHONY: all logic layout layout-png test unit-tests logic-test model-check model-records model-drive extracted plots signoff shifter tables detector-bench detector_step-bench mixer-bench comparator-bench detector-offset dac-reference unit-bench clean
 
 all: logic layout
 
@@ -35,6 +35,9 @@ extracted: layout
 
 model-records: extracted
 	$(PYTHON) scripts/model_records.py
+
+model-drive:
+	$(PYTHON) scripts/model_drive.py
 
 plots:
 	$(PYTHON) scripts/plots.py
@@ -69,6 +72,14 @@ detector-bench detector_step-bench mixer-bench comparator-bench: %-bench:
 
 detector-offset:
 	$(PYTHON) benches/blocks/detector_offset.py tt 16
+
+dac-reference:
+	@scripts/devsim tt benches/blocks/dac_reference.sp build/blocks/dac_reference.tt
+	@for seed in 1 2 3 4 5 6 7 8; do \
+	  echo "make: dac_reference at tt, mismatch seed $$seed"; \
+	  DEVSIM_MISMATCH=1 DEVSIM_SEED=$$seed scripts/devsim tt benches/blocks/dac_reference.sp \
+	    build/blocks/dac_reference.seed$$seed || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -35,15 +35,15 @@ rmn nmn 0 120
 op
 let temperature = @rtemp[temp]
 if vsupply > 1.3
-  set currents = ( 4.01u 216u )
+  set currents = ( 3.97u 214u )
 else
   if vsupply > 1.15
-    set currents = ( 3.12u 164u )
+    set currents = ( 3.09u 163u )
   else
     if temperature < 27
-      set currents = ( 1.82u 96.5u )
+      set currents = ( 1.80u 95.6u )
     else
-      set currents = ( 2.45u 125u )
+      set currents = ( 2.43u 124u )
     end
   end
 end

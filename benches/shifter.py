@@ -233,8 +233,15 @@ def main():
     print(f"shifter: worst phase at {phase_at / 1e9:.3f} GHz, worst gain at {gain_at / 1e9:.3f} GHz; "
           f"network phase {results[16]['net']:.2f} and {results[17]['net']:.2f} deg at the calibration codes")
 
-    # Phase model from block simulations at this corner
-    predicted = phase_model(env, folder, vdd, decisions(time, waves, cal_time, vdd), frequencies)
+    # Fit the phase model at the corners only
+    # The kit's mismatch draws follow the order of the instances, so the block decks of a mismatch
+    # sample would not see the whole circuit's draw, and their operating points converge slowly there.
+    trials = decisions(time, waves, cal_time, vdd)
+    if "_mismatch" in Path(env["SIGNOFF_HEADER"]).read_text():
+        print("shifter: mismatch sample, so the phase model is not fitted; its rows are judged at the corners",
+              flush=True)
+        return
+    predicted = phase_model(env, folder, vdd, trials, frequencies)
     print(f"model: code_90 {predicted['code_90']}, code_270 {predicted['code_270']}, cal_error "
           f"{int(predicted['cal_error'])}; gain_rms {predicted['gain_rms']:.3f} dB, s21_min "
           f"{predicted['s21_min']:.2f} dB", flush=True)

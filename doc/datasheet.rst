@@ -160,17 +160,17 @@ gives each block its own supply branch there at tt:
    * - Block
      - Power at tt, code 255 (mW)
    * - Inductor core, with the DAC current through its mirror
-     - 13.44
+     - 13.35
    * - Output buffer
      - 5.02
    * - Balun
      - 2.30
    * - Detector (limiters, mixers, filter, comparator)
-     - 2.24
+     - 2.25
    * - Bias
-     - 0.39
+     - 0.58
    * - Total
-     - 23.4
+     - 23.5
 
 The core's share falls with the code, because every unit draws 19.75 times the DAC current.
 
@@ -468,7 +468,36 @@ corner's own condition:
      - 6.0 / 7.6 / 5.2
 
 At ss with worst-case passives the -90 degree search ends on code 255 at 1.08 and 1.2 V, so those
-rows are not given. The model is small-signal, so it gives no figure of phase against drive.
+rows are not given.
+
+The network compresses with the signal. With the codes of a calibration at -25 dBm held, the model
+with its large-signal unit law (``make model-drive``, at tt) gives:
+
+.. list-table:: Phase against drive at tt, calibrated at -25 dBm (model)
+   :header-rows: 1
+
+   * - Drive (dBm)
+     - phase_rms, worst of 2.3, 2.4 and 2.5 GHz (degree)
+     - Largest move of a state's phase from -25 dBm (degree)
+   * - -35
+     - 5.58
+     - 1.50
+   * - -30
+     - 5.36
+     - 1.13
+   * - -25
+     - 4.72
+     - 0
+   * - -20
+     - 6.29
+     - 3.27
+   * - -16
+     - 9.35
+     - 9.22
+
+Whole-core transients at -35, -25 and -16 dBm agree with the model within 0.13 degree at -35 dBm and
+move up to 0.9 degree less at -16 dBm. A state's phase stays within 0.6 degree of its calibrated
+value only from -26 to -24 dBm, so the signal should be held near the calibration tone's level.
 
 Curves
 ------

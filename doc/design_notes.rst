@@ -372,7 +372,8 @@ Power
 -----
 
 ``benches/blocks/power_split.sp`` gives each block its own supply branch at code 255 with the
-detector clocked, at tt (total 23.4 mW against 24 mW, plan 18.6 mW):
+detector clocked, at tt (total 23.5 mW against 24 mW, plan 18.6 mW). The bias carries the DAC's
+replica core of 20 slices (see Calibration under mismatch):
 
 .. list-table::
    :header-rows: 1
@@ -380,15 +381,15 @@ detector clocked, at tt (total 23.4 mW against 24 mW, plan 18.6 mW):
    * - Block
      - Power (mW)
    * - Inductor core, including the DAC current through its mirror
-     - 13.44
+     - 13.35
    * - Buffer
      - 5.02
    * - Balun
      - 2.30
    * - Detector
-     - 2.24
+     - 2.25
    * - Bias
-     - 0.39
+     - 0.58
    * - DAC (its own supply pin)
      - 0.00
 
@@ -498,9 +499,58 @@ therefore moves by up to 1.9 degrees over temperature and supply, against the pl
 That figure is the first attempt at ``model_supply_drift``; the slow corners cannot be judged while
 their -90 degree search fails.
 
-Phase against drive from -35 to -16 dBm was not recorded. The model is small-signal, and a
-drive-dependent unit law needs large-signal block simulations of the unit that were not built; the
-item stands in ``signoff/pending`` as ``model_drive_record``.
+Phase against drive at tt comes from ``make model-drive`` (``scripts/model_drive.py``). The script
+fits a large-signal law of the units from transient block simulations of a bridging unit and of the
+shunt pair, driven in antiphase at 2.4 GHz through 50 ohm at codes 17 to 255 with 1 to 140 mV peak
+across the unit. The fundamental of the port current gives each unit's admittance against
+amplitude, and the model carries it as ratios of 1/L and of the loss to their small-signal values.
+At 100 mV across a unit, 1/L falls by 9 to 25 percent and the loss rises 1.4 to 2.5 times. The model
+is calibrated at -25 dBm with an ideal detector (code_90 175, code_270 35), the codes are held, and
+the network is solved again at each drive from -35 to -16 dBm, with the units' amplitudes iterated
+20 times (last change at most 1.7e-12).
+
+.. list-table:: Model at tt, calibrated at -25 dBm, codes held (``make model-drive``)
+   :header-rows: 1
+
+   * - Drive (dBm)
+     - phase_rms at 2.3, 2.4 and 2.5 GHz (degree)
+     - gain_rms, worst (dB)
+     - Largest move of a state's phase from -25 dBm (degree)
+   * - -35
+     - 5.58, 1.18, 3.83
+     - 0.51
+     - 1.50
+   * - -30
+     - 5.36, 1.07, 4.02
+     - 0.52
+     - 1.13
+   * - -25
+     - 4.72, 0.98, 4.59
+     - 0.54
+     - 0
+   * - -20
+     - 2.87, 2.25, 6.29
+     - 0.61
+     - 3.27
+   * - -16
+     - 1.18, 5.43, 9.35
+     - 0.83
+     - 9.22
+
+The move stays within the plan's 0.6 degree for drift only from -26 to -24 dBm. The units' 1/L falls
+with their swing, as the unit's peak RF current of 0.39 of its bias (``unit_current_ratio``) leads
+one to expect. A new calibration at -16 dBm moves the codes by one or two and leaves phase_rms at
+8.07 degrees, so most of the drift is the network's own compression and not a calibration error. The
+calibration tone and the signal should therefore be at the same level, and the datasheet says so.
+
+``python3 scripts/model_drive.py --transistors`` compares the law with whole-core transients at -35,
+-25 and -16 dBm for states 0, 2, 4 and 7 (states 8 and 12 repeat the codes of 0 and 4). Relative to
+state 0 the transistors move by 0.44 to 1.05 degrees at -35 dBm and by 2.4 to 6.5 degrees at
+-16 dBm. The model agrees within 0.13 degree at -35 dBm and overstates the move at -16 dBm by 0.1 to
+0.9 degree. The law puts the whole change of the differential admittance on the unit's branch, holds
+the port shunt and the common mode linear, and leaves out the balun and the buffer, which lose a
+further 0.24 dB of gain at -16 dBm in the transistors. These figures were made with the replica
+slices of the DAC reference in place (see Calibration under mismatch).
 
 Design failures
 ---------------
@@ -641,6 +691,15 @@ Design failures
      - The gates float in the operating point, so a DC input never reached them.
      - The second comparator stores with the detector in the muted trial, and its input then steps
        before the decision.
+   * - Over the 8 mismatch samples the found -90 degree code spread from 146 to 255 at tt, and one
+       sample ended its -90 degree search on code 255.
+     - The DAC's reference came from a replica core whose sides were one 2 um slice and one 8 um
+       device at L = 0.13 um. The kit draws the length and width mismatch of a device once per
+       instance, whatever its fingers or multiplier, and a beta multiplier's current follows the
+       threshold difference of its two sides directly. The DAC current at code 181 spread by 12.6
+       percent one sigma (``make dac-reference`` on the previous bias cell, seeds 1 to 8).
+     - Both sides built of separate 2 um slices, 4 and 16 of them, with a quarter of the resistor:
+       4.3 percent one sigma over the same seeds, for 0.19 mW more in the bias.
 
 Whole-circuit bench
 -------------------
@@ -667,8 +726,14 @@ before the last 12 ns of the 50 ns window, which is the part measured. The phase
 ff_cold. A state whose phase never stays within 1 degree is named in the log and given no switching
 time.
 
-One typical run takes about 22 minutes on one core with the extracted core, so the ``shifter`` bench
-is given 30 minutes. The ``sparam`` bench solves 512 operating points and two S-parameter sweeps; its
+One typical run takes about 24 minutes on one core with the extracted core, of which the phase
+model's block simulations take about one, and the ``shifter`` bench is given 40 minutes. In the
+mismatch samples those block simulations took 14 to 19 minutes, and three of eight samples of a
+development run on three cores (``signoff sim ... shifter --corner tt --samples 8 -j 3``) stopped
+in them at the 40-minute limit after printing every row's figure. The kit's draws follow the order
+of the instances, so the block decks never saw a sample's own draw anyway. The bench therefore fits
+the model at the corners only, where its rows are judged, and says so in a sample's log. The
+``sparam`` bench solves 512 operating points and two S-parameter sweeps; its
 ss_cold run took 28 minutes in a full sign-off run on the working tree and did not finish within 30
 minutes in the first run of ``.ci/run``, so it is given 45.
 
@@ -812,9 +877,87 @@ degrees, with under 0.3 mV of common mode) lie within the deck's range, so ampli
 cause. The cause was not separated. The found -90 degree code also spreads from 146 to 255 over
 the samples, so in sample 5 the network's -90 degree point lies beyond the DAC range. The replica
 core's 2 um slice of the gyrator device is a likely source of that spread and was not simulated
-alone. The next step is a detector that takes each decision as the difference of two half-clock
-samples with the signal path's polarity swapped between them (Z1), which is a further change of
-the detector for its own review.
+alone.
+
+The third attempt takes that spread on. ``make dac-reference`` runs the bias cell and the DAC at code
+181 at tt, nominal and over mismatch seeds 1 to 8. With one 2 um slice and one 8 um device in the
+replica core, the code-181 current spread by 12.6 percent one sigma (from -19 to +21 percent). The kit
+draws a device's length and width mismatch once per instance, so a multiplier on the slices did not
+average it, and the replica's short devices set the whole DAC's full scale. Both sides are now built
+of separate 2 um slices, 4 and 16 of them, with a quarter of the resistor, and the spread is 4.3
+percent one sigma (from -7 to +6 percent) for 0.19 mW more. Nominal code_90 moved from 181 to 183 at
+tt. The same 8 samples of the shifter bench (``signoff sim ... shifter --corner tt --samples 8``)
+then gave:
+
+.. list-table:: Shifter bench over the 8 fixed-seed samples at tt, replica of 20 slices
+   :header-rows: 1
+
+   * - Sample
+     - code_90
+     - code_270
+     - cal_m90 (degree)
+     - cal_m270 (degree)
+     - phase_rms (degree)
+   * - 1
+     - 187
+     - 40
+     - 2.41
+     - 10.30
+     - 5.91
+   * - 2
+     - 186
+     - 37
+     - 5.34
+     - 7.53
+     - 6.97
+   * - 3
+     - 209
+     - 39
+     - 7.39
+     - 3.38
+     - 10.16
+   * - 4
+     - 160
+     - 36
+     - 3.91
+     - 6.77
+     - 9.78
+   * - 5
+     - 180
+     - 32
+     - 4.86
+     - 0.53
+     - 5.30
+   * - 6
+     - 199
+     - 40
+     - 8.66
+     - 6.78
+     - 6.14
+   * - 7
+     - 147
+     - 48
+     - 11.74
+     - 21.49
+     - 15.29
+   * - 8
+     - 169
+     - 33
+     - 4.80
+     - 3.19
+     - 7.17
+
+The bias cell now holds 20 devices where it held 2, and the kit's draws follow the order of the
+instances, so these samples are other draws than those of the earlier table and compare only as a
+spread. No search ended on a window bound and none asserted cal_error, and the found -90 degree code
+stays between 147 and 209 (146 to 255 before). cal_m90 is met in 5 of 8 samples (worst 11.7
+degrees, 20.2 before) and cal_m270 in 3 of 8 (worst 21.5 degrees, 16.0 before). The errors left are
+the detector's own, since a code step moves the network by about 1 degree there. Sample 7, the worst,
+misses the two points by 11.7 and 21.5 degrees. The mismatch rows stay open after three attempts.
+
+The next step is a detector that takes each decision as the difference of two half-clock samples
+with the signal path's polarity swapped between them (Z1). That change was given to a reviewer
+before any build, and its cases are in the design review. It was not built.
 
 Unit current at real drive
 --------------------------

@@ -114,6 +114,8 @@ Other targets:
 | `make flow` | Takes `rtl/cal_logic.sv` through OpenROAD-flow-scripts on ihp-sg13g2 at the slow and fast corners with a 5% derate, and prints violations and slacks. LVS of the logic is left to sign-off, because the flow's own LVS target fails as installed |
 | `make extracted` | Extracts the drawn core into `build/extracted` |
 | `make model-records` | Model records too long for CI: error against frequency from 2.2 to 2.6 GHz at each corner, and the codes of each corner held over temperature and supply |
+| `make model-drive` | Model record of phase against drive from -35 to -16 dBm at tt, from a large-signal unit law fitted to transient block simulations (`--transistors` on the script adds a whole-core check) |
+| `make dac-reference` | The tuning DAC's reference and code-181 current at tt, nominal and over 8 fixed mismatch seeds |
 | `make plots` | The datasheet's curves from a sign-off run and the model records |
 | `make tables` | gm/ID tables and the corner table of calibration codes |
 
