@@ -955,9 +955,12 @@ degrees, 20.2 before) and cal_m270 in 3 of 8 (worst 21.5 degrees, 16.0 before). 
 the detector's own, since a code step moves the network by about 1 degree there. Sample 7, the worst,
 misses the two points by 11.7 and 21.5 degrees. The mismatch rows stay open after three attempts.
 
-The next step is a detector that takes each decision as the difference of two half-clock samples
-with the signal path's polarity swapped between them (Z1). That change was given to a reviewer
-before any build, and its cases are in the design review. It was not built.
+A detector that takes each decision as the difference of two half-clock samples with the signal
+path's polarity swapped between them (Z1) was given to a reviewer before any build (cases H1 to H9
+in the design review). In the reviewer's offset deck it left 3.28 degrees one sigma at tt against
+3.98 now, and 2.1 degrees with faster storage, where the latch's own offset then dominates. It also
+halves the latch-gate slope at ss_cold and depends on the clock's duty cycle, so it was not built.
+The next step is a second gain stage with its own offset storage ahead of the latch (Z2).
 
 Unit current at real drive
 --------------------------

@@ -328,3 +328,128 @@ value is involved. The cases below were shown. Built in the project, the same de
        at tt.
      - ``make detector-offset`` (``mute_residue``); shifter cal_m270 at ss_hot and the cal rows at
        every corner.
+
+Review of per-decision chopping (not built)
+-------------------------------------------
+
+Z1 suggests taking each decision as the difference of two half-clock samples with the signal path's
+polarity swapped between them. The proposal was a second stage-3 pair with crossed drains in the
+signal limiter, steered by a new signal chop through the stage-3 tail, the comparator storing its
+preamplifier output at mid-period, a second filter reset, and the muted trials dropped. Before any
+build it was given, with the requirements and the plan, to a reviewer who had no part in it. The
+reviewer built it on scratch copies of the cells in a copy of the offset deck (``detector_offset.sp``,
+seeds 1 to 8 at tt, the same draws as the present deck, seed 1 reproduced exactly), with chop and
+the storage timing made from the clock through kit delay cells, and without the logic. The
+reviewer also ran code steps in the analog core at tt and ss_cold, headroom operating points at
+tt, ss_cold and ss_hot, and a clock of 55 percent duty.
+
+One sigma at tt over seeds 1 to 8 (degree, read as a 1.25 ns average before the strobe and at the
+strobe edge):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scheme
+     - 6 mV of signal
+     - 21 mV of signal
+     - Latch
+     - Total
+   * - Present offset storage (``make detector-offset``)
+     - 3.49
+     - 1.74
+     - 1.71
+     - 3.98
+   * - Chopped as proposed, with a matching pair on the reference limiter (H1)
+     - 2.84 / 3.39
+     - 1.29 / 1.45
+     - 1.67
+     - 3.28 / 3.75
+   * - The same with 40 fF storage capacitors (H2)
+     - 0.61 / 0.89
+     - 0.63 / 0.75
+     - 1.87
+     - 2.08 / 2.13
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The second pair loads only the signal limiter, so the signal path lags by a delay that
+       chopping does not cancel: +7.1 degrees at 6 mV and +7.0 at 21 mV on the nominal draw.
+     - blocks cal_m90 and cal_m270
+     - The same pair, held, on the reference limiter: 0.11 and -0.01 degree.
+     - Reviewer's nominal offset deck at tt, with and without the pair.
+   * - H2
+     - The 150 fF storage capacitors charge through the preamplifier's 31 kohm loads (about 5 ns),
+       so the first half is stored 26 percent short, and the halves are unequal (8.2 ns against 7.3
+       to 7.5 ns). About 16 percent of the offset is left.
+     - blocks the plan's 0.7 degree
+     - 40 fF storage capacitors, or a buffer, and equal halves.
+     - Reviewer's chopped offset deck, seeds 1 to 8, 150 and 40 fF.
+   * - H3
+     - The latch offset (Z2) is not stored: 1.67 degrees one sigma with 150 fF and 1.87 with 40 fF,
+       which take more kick and charge injection.
+     - blocks the plan's 0.7 degree
+     - None within this change. A second gain stage with its own storage (Z2) is still needed.
+     - The same runs.
+   * - H4
+     - The latch-gate slope at ss_cold with 6 mV of signal falls to 1.13 mV per degree (150 fF) or
+       1.35 (40 fF), against 2.24 now and the plan's 3, because the filter ramps nearly linearly
+       within a half and the second reset takes 4 to 5 ns of it.
+     - degrades detector_crossing and the latch's share
+     - None cheap. The second reset can only be shortened with the dead time at the start of the
+       first half.
+     - Reviewer's nominal decks and a core code step at ss_cold.
+   * - H5
+     - The first half starts 1.7 ns after the code change at tt, with about 55 percent of the
+       network's step still to come. A decision then carries 4.8 to 8.2 percent of the previous
+       trial near -90 degrees at tt and 16 to 21 percent near -270 degrees at ss_cold (0.3 to 0.7
+       and 0.1 to 6.6 percent now), up to about 1.4 and 2.4 degrees.
+     - degrades cal_m90 and cal_m270
+     - Start the first half at least 4.5 ns after the code change, which deepens H4.
+     - Reviewer's code steps in the analog core, present and chopped, at tt and ss_cold.
+   * - H6
+     - The steering switch in series with the stage-3 tail leaves the tail 5.3 mV in triode at
+       ss_hot, against 50 mV above saturation (55.8 mV now).
+     - degrades the limiter's gain at ss_hot
+     - Switches of 24 um or more, a lower stage-3 gate bias, or steering by the pairs' gate bias.
+     - Reviewer's operating points at tt, ss_cold and ss_hot.
+   * - H7
+     - The halves come from the clock's duty cycle. At 55 percent duty seed 2 moved by +5.0 degrees
+       and seed 8 by -2.8, about 2.2 degrees one sigma for a 45 to 55 percent clock. The present
+       detector does not depend on the duty cycle.
+     - degrades cal_m90 and cal_m270 with a real clock
+     - No fix fits 500 ns. Both halves on rising edges take two clocks per decision (about 31 clocks,
+       775 ns). A duty requirement or a duty corrector would be needed.
+     - Reviewer's 55 percent duty deck, seeds 2 and 8, 40 fF.
+   * - H8
+     - At ss_cold the halves are 6.3 to 6.4 ns against 5.1 to 5.3 ns, and the filter's time constant
+       is longer than either. Seeds 2 and 8 at 6 mV give -4.4 and +3.6 degrees at the edge, and the
+       sign depends on the decision instant.
+     - blocks the plan's 0.7 degree at ss_cold
+     - Equal effective integration of both halves at every corner to about 0.1 ns, not shown to be
+       reachable.
+     - Reviewer's decks, seeds 2 and 8 at ss_cold, present and 40 fF.
+   * - H9
+     - The decision's sign inverts, and chop keeps toggling after cal_done unless it is gated.
+     - minor
+     - Swap the chop phase, and gate chop with the strobe enable.
+     - Every chopped run.
+
+Kickback into the network (at most 37 uV, 0.06 degree inside the reset), the detector's current
+(1.87 to 1.89 mA against 1.88 mA) and the reference's droop did not fail. Calibration would take
+about 17 clocks without the muted trials, reasoned from the logic and not simulated. The chopped
+detector was not run at ss_hot (other than its operating point) or ff_cold, nor in the whole
+circuit.
+
+The change was not built. With H1 and H2 fixed the mixers' residue reaches the plan's level at tt,
+but the latch (H3, Z2) keeps the total at 2.1 degrees, and H7 and H8 add degrees with a real clock
+and at ss_cold. The latch offset comes first: a second gain stage with its own storage ahead of the
+latch. Chopping is worth taking up again only with both halves timed independently of the clock's
+duty cycle and of the filter's corner.
