@@ -35,15 +35,15 @@ rmn nmn 0 120
 op
 let temperature = @rtemp[temp]
 if vsupply > 1.3
-  set currents = ( 3.97u 214u )
+  set currents = ( 4.01u 216u )
 else
   if vsupply > 1.15
-    set currents = ( 3.09u 163u )
+    set currents = ( 3.12u 164u )
   else
     if temperature < 27
-      set currents = ( 1.80u 95.6u )
+      set currents = ( 1.82u 96.5u )
     else
-      set currents = ( 2.43u 124u )
+      set currents = ( 2.45u 125u )
     end
   end
 end

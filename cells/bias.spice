@@ -31,40 +31,19 @@ XMo_spare ib_spare pb vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ two core units, L f
 + as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * replica core for the tuning DAC
-* Each device is a 2 um slice of the gyrator device (L = 0.13 um) at the current density that
-* device has at the -90 degree code, so the units' gm follows 1/Rr and not mobility or threshold.
-* The sides are built of 4 and 16 separate slices. A single slice's own length and threshold
-* mismatch moved the DAC's full scale by about 12 percent one sigma, and separate devices average
-* it, where a multiplier would not.
-* 1x side, four slices
-XMr1a rb rb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr1b rb rb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr1c rb rb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr1d rb rb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 4x side, sixteen slices
-XMr2aa rp rb rs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr2ab rp rb rs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr2ac rp rb rs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr2ad rp rb rs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr2ba rp rb rs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr2bb rp rb rs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr2bc rp rb rs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr2bd rp rb rs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr2ca rp rb rs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr2cb rp rb rs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr2cc rp rb rs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr2cd rp rb rs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr2da rp rb rs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr2db rp rb rs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr2dc rp rb rs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr2dd rp rb rs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRr rs vss vss rppd w=4u l=12u b=0 $ sets gm of the slices, a quarter of the single-slice value
-XMr3 rb rp vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=4 $ 1:1 mirror
+* Its 1x device is a slice of the gyrator device (L = 0.13 um) at the current density that device
+* has at the -90 degree code, so the units' gm follows 1/Rr and not mobility or threshold.
+XMr1 rb rb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ 1x, 2 um slice of the gyrator device
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr2 rp rb rs vss sg13_lv_nmos w=8u l=0.13u ng=4 $ 4x
++ as=1.7p ad=1.36p ps=11.36u pd=8.68u
+XRr rs vss vss rppd w=1u l=12u b=0 $ sets gm of the 1x device
+XMr3 rb rp vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ 1:1 mirror
 + as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMr4 rp rp vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=4 $ mirror diode
+XMr4 rp rp vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ mirror diode
 + as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMrs rp rp rb vss sg13_lv_nmos w=1u l=0.13u ng=1 $ start-up, off once the core runs
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMo_dac ib_dac rp vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ a quarter of the replica current
+XMo_dac ib_dac rp vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ copy of the replica current
 + as=3.4p ad=1.9p ps=21.36u pd=10.76u
 .ends bias
