@@ -160,17 +160,17 @@ gives each block its own supply branch there at tt:
    * - Block
      - Power at tt, code 255 (mW)
    * - Inductor core, with the DAC current through its mirror
-     - 13.35
+     - 13.44
    * - Output buffer
      - 5.02
    * - Balun
      - 2.30
    * - Detector (limiters, mixers, filter, comparator)
-     - 2.25
+     - 2.24
    * - Bias
-     - 0.58
+     - 0.39
    * - Total
-     - 23.5
+     - 23.4
 
 The core's share falls with the code, because every unit draws 19.75 times the DAC current.
 

@@ -372,8 +372,7 @@ Power
 -----
 
 ``benches/blocks/power_split.sp`` gives each block its own supply branch at code 255 with the
-detector clocked, at tt (total 23.5 mW against 24 mW, plan 18.6 mW). The bias carries the DAC's
-replica core of 20 slices (see Calibration under mismatch):
+detector clocked, at tt (total 23.4 mW against 24 mW, plan 18.6 mW):
 
 .. list-table::
    :header-rows: 1
@@ -381,15 +380,15 @@ replica core of 20 slices (see Calibration under mismatch):
    * - Block
      - Power (mW)
    * - Inductor core, including the DAC current through its mirror
-     - 13.35
+     - 13.44
    * - Buffer
      - 5.02
    * - Balun
      - 2.30
    * - Detector
-     - 2.25
+     - 2.24
    * - Bias
-     - 0.58
+     - 0.39
    * - DAC (its own supply pin)
      - 0.00
 
@@ -549,8 +548,9 @@ state 0 the transistors move by 0.44 to 1.05 degrees at -35 dBm and by 2.4 to 6.
 -16 dBm. The model agrees within 0.13 degree at -35 dBm and overstates the move at -16 dBm by 0.1 to
 0.9 degree. The law puts the whole change of the differential admittance on the unit's branch, holds
 the port shunt and the common mode linear, and leaves out the balun and the buffer, which lose a
-further 0.24 dB of gain at -16 dBm in the transistors. These figures were made with the replica
-slices of the DAC reference in place (see Calibration under mismatch).
+further 0.24 dB of gain at -16 dBm in the transistors. These figures were made with the replica of
+20 slices in the DAC reference, which was later taken back (see Calibration under mismatch). With
+the present replica the model's codes were 173 and 35 and the largest move 9.16 degrees.
 
 Design failures
 ---------------
@@ -693,13 +693,14 @@ Design failures
        before the decision.
    * - Over the 8 mismatch samples the found -90 degree code spread from 146 to 255 at tt, and one
        sample ended its -90 degree search on code 255.
-     - The DAC's reference came from a replica core whose sides were one 2 um slice and one 8 um
+     - The DAC's reference comes from a replica core whose sides are one 2 um slice and one 8 um
        device at L = 0.13 um. The kit draws the length and width mismatch of a device once per
        instance, whatever its fingers or multiplier, and a beta multiplier's current follows the
-       threshold difference of its two sides directly. The DAC current at code 181 spread by 12.6
-       percent one sigma (``make dac-reference`` on the previous bias cell, seeds 1 to 8).
-     - Both sides built of separate 2 um slices, 4 and 16 of them, with a quarter of the resistor:
-       4.3 percent one sigma over the same seeds, for 0.19 mW more in the bias.
+       threshold difference of its two sides directly. The DAC current at code 181 spreads by 12.6
+       percent one sigma (``make dac-reference``, seeds 1 to 8).
+     - Not fixed. Both sides built of separate 2 um slices, 4 and 16 of them, gave 4.3 percent one
+       sigma and no search on a bound, but the whole circuit's operating point then failed at
+       ss_cold, so the change was taken back (see Calibration under mismatch).
 
 Whole-circuit bench
 -------------------
@@ -879,17 +880,17 @@ the samples, so in sample 5 the network's -90 degree point lies beyond the DAC r
 core's 2 um slice of the gyrator device is a likely source of that spread and was not simulated
 alone.
 
-The third attempt takes that spread on. ``make dac-reference`` runs the bias cell and the DAC at code
+The third attempt took that spread on. ``make dac-reference`` runs the bias cell and the DAC at code
 181 at tt, nominal and over mismatch seeds 1 to 8. With one 2 um slice and one 8 um device in the
-replica core, the code-181 current spread by 12.6 percent one sigma (from -19 to +21 percent). The kit
-draws a device's length and width mismatch once per instance, so a multiplier on the slices did not
-average it, and the replica's short devices set the whole DAC's full scale. Both sides are now built
-of separate 2 um slices, 4 and 16 of them, with a quarter of the resistor, and the spread is 4.3
-percent one sigma (from -7 to +6 percent) for 0.19 mW more. Nominal code_90 moved from 181 to 183 at
-tt. The same 8 samples of the shifter bench (``signoff sim ... shifter --corner tt --samples 8``)
-then gave:
+replica core, the code-181 current spreads by 12.6 percent one sigma (from -19 to +21 percent). The
+kit draws a device's length and width mismatch once per instance, so a multiplier on the slices
+does not average it, and the replica's short devices set the whole DAC's full scale. Built of
+separate 2 um slices, 4 and 16 of them, with a quarter of the resistor, the same deck gave 4.3
+percent one sigma (from -7 to +6 percent) for 0.19 mW more, and nominal code_90 moved from 181 to
+183 at tt. The shifter bench over 8 samples with that replica
+(``signoff sim ... shifter --corner tt --samples 8 -j 3``) gave:
 
-.. list-table:: Shifter bench over the 8 fixed-seed samples at tt, replica of 20 slices
+.. list-table:: Shifter bench over the 8 fixed-seed samples at tt, replica of 20 slices (taken back)
    :header-rows: 1
 
    * - Sample
@@ -947,13 +948,20 @@ then gave:
      - 3.19
      - 7.17
 
-The bias cell now holds 20 devices where it held 2, and the kit's draws follow the order of the
-instances, so these samples are other draws than those of the earlier table and compare only as a
-spread. No search ended on a window bound and none asserted cal_error, and the found -90 degree code
-stays between 147 and 209 (146 to 255 before). cal_m90 is met in 5 of 8 samples (worst 11.7
-degrees, 20.2 before) and cal_m270 in 3 of 8 (worst 21.5 degrees, 16.0 before). The errors left are
-the detector's own, since a code step moves the network by about 1 degree there. Sample 7, the worst,
-misses the two points by 11.7 and 21.5 degrees. The mismatch rows stay open after three attempts.
+That bias cell held 20 devices where the present one holds 2, and the kit's draws follow the order
+of the instances, so these samples are other draws than those of the earlier table and compare
+only as a spread. No search ended on a window bound, and the found -90 degree code stayed between
+147 and 209. cal_m90 was met in 5 of 8 samples (worst 11.7 degrees) and cal_m270 in 3 of 8 (worst
+21.5 degrees). The errors left were the detector's own, since a code step moves the network by about
+1 degree there.
+
+The change was taken back. In the first ``.ci/run`` with it, the whole-circuit transient's operating
+point did not converge at ss_cold (dynamic and true gmin stepping and source stepping all failed),
+and the shifter rows there were left without a value. The same deck converges with the
+single-slice replica, and no bench option tried (more iterations, more gmin and source steps, a
+smaller gmin), nor a wider start-up device or a single wide mirror device in the replica, made the
+20-slice version converge there. A replica of separate slices remains the candidate fix for the code
+spread once its operating point is made robust. The mismatch rows stay open after three attempts.
 
 A detector that takes each decision as the difference of two half-clock samples with the signal
 path's polarity swapped between them (Z1) was given to a reviewer before any build (cases H1 to H9
