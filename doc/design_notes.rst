@@ -960,7 +960,10 @@ point did not converge at ss_cold (dynamic and true gmin stepping and source ste
 and the shifter rows there were left without a value. The same deck converges with the
 single-slice replica, and no bench option tried (more iterations, more gmin and source steps, a
 smaller gmin), nor a wider start-up device or a single wide mirror device in the replica, made the
-20-slice version converge there. A replica of separate slices remains the candidate fix for the code
+20-slice version converge there. The last iterate of the failed solve had both bias cores near
+their zero-current state (pb at 0.94 V and the replica's rp at 0.88 V, against 0.49 and 0.47 V in the
+converged single-slice solve), where the start-up devices conduct little at ss_cold, so the
+start-up margin at ss_cold is the first thing to look at. A replica of separate slices remains the candidate fix for the code
 spread once its operating point is made robust. The mismatch rows stay open after three attempts.
 
 A detector that takes each decision as the difference of two half-clock samples with the signal
