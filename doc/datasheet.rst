@@ -385,7 +385,7 @@ tt. Every missed row is listed with its cause in the design notes.
      - routed logic
    * - flow_setup_slack
      - at least 0 ns
-     - 0.351
+     - 0.279
      -
      -
      -
@@ -393,7 +393,7 @@ tt. Every missed row is listed with its cause in the design notes.
      - routed logic
    * - flow_hold_slack
      - at least 0 ns
-     - 0.113
+     - 0.122
      -
      -
      -

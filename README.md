@@ -19,7 +19,7 @@ those two codes. There are no coils.
 ## Results
 
 The figures below come from one whole `signoff run signoff/phase_shifter.toml`, run by `.ci/run` on a
-clean clone with 8 cores (64 minutes, on commit feb7031, with a development run sharing the cores for its first minutes). The inductor core is drawn and every bench that holds
+clean clone with 8 cores (50 minutes, on commit 1ef0a3b). The inductor core is drawn and every bench that holds
 it (shifter, sparam, power, p1db, noise) takes it extracted with its wiring capacitance; the other
 blocks are schematics with estimated wire loads, and the stability bench judges the lone unit's
 schematic. The logic's rows come from its RTL testbench and from the routed layout of the OpenROAD
@@ -54,8 +54,8 @@ and the model's records.
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL |
 | logic_reset | at most 0 | 0 |  |  |  |  | RTL |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed logic |
-| flow_setup_slack | at least 0 ns | 0.351 |  |  |  |  | routed logic |
-| flow_hold_slack | at least 0 ns | 0.113 |  |  |  |  | routed logic |
+| flow_setup_slack | at least 0 ns | 0.279 |  |  |  |  | routed logic |
+| flow_hold_slack | at least 0 ns | 0.122 |  |  |  |  | routed logic |
 
 The drawn core has a configuration of its own, `signoff/inductor_core.toml`: DRC clean, LVS matched,
 and a unit of the extracted core as a two-port at the DAC's code-0 and code-255 currents of each
