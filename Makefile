@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all logic layout layout-png test unit-tests logic-test model-check model-records model-drive extracted plots signoff shifter tables detector-bench detector_step-bench mixer-bench comparator-bench detector-offset dac-reference unit-bench clean
+.PHONY: all logic layout layout-png test unit-tests logic-test model-check model-records model-drive extracted plots signoff shifter tables step-convergence detector-bench detector_step-bench mixer-bench comparator-bench detector-offset dac-reference unit-bench clean
 
 all: logic layout
 
@@ -36,8 +36,11 @@ extracted: layout
 model-records: extracted
 	$(PYTHON) scripts/model_records.py
 
-model-drive:
+model-drive: extracted
 	$(PYTHON) scripts/model_drive.py
+
+step-convergence: extracted
+	$(PYTHON) scripts/step_convergence.py
 
 plots:
 	$(PYTHON) scripts/plots.py
@@ -57,15 +60,15 @@ shifter: logic layout
 	signoff sim $(CONFIG) shifter --corner $(CORNER) --samples 0
 	@grep -E "^shifter: (code_90|state)" build/signoff/phase_shifter.sim.shifter/spec/shifter/$(CORNER)/command.log
 
-tables:
+tables: extracted
 	$(PYTHON) scripts/gmid_tables.py build/tables/gmid.csv
-	$(PYTHON) scripts/corner_table.py build/tables/corner_table.csv
+	$(PYTHON) scripts/corner_table.py --extracted build/tables/corner_table.csv
 
 unit-bench:
 	scripts/devsim ff_cold benches/blocks/unit.sp build/blocks/unit.ff_cold
 
 detector-bench detector_step-bench mixer-bench comparator-bench: %-bench:
-	@for corner in tt ss_cold ss_hot ff_cold; do \
+	@for corner in $$($(PYTHON) -c 'from fenbeam.corners import CORNERS; print(*CORNERS)'); do \
 	  echo "make: $* bench at $$corner"; \
 	  scripts/devsim $$corner benches/blocks/$*.sp build/blocks/$*.$$corner || exit 1; \
 	done

@@ -14,19 +14,18 @@ STOP = 12e-9
 WINDOW = (6e-9, 11.99e-9)
 
 
-def emf(power_dbm):
-    return 2 * math.sqrt(2 * 1e-3 * 10 ** (power_dbm / 10) * design.SOURCE_OHM)
-
-
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
-    source = [f"vrf src 0 dc 0 sin(0 {emf(POWERS_DBM[0])} {design.FREQUENCY})", "rsrc src rf_in 50",
-              "cblock rf_out load 100p", "rload load 0 50"]
+    source = [f"vrf src 0 dc 0 sin(0 {design.source_emf(POWERS_DBM[0])} {design.FREQUENCY})",
+              "rsrc src rf_in 50", "cblock rf_out load 100p", "rload load 0 50"]
     deck = core_deck(env, "* p1db", vdd, source) + set_code(design.REFERENCE_CODE, 0, vdd)
+
+    # Keep gear at 10 ps. Every gain is taken against -35 dBm at the same step, which puts
+    # p1db_in_dbm 0.02 dB from gear at 5 ps, while the printed small-signal gain reads 0.12 dB low.
     for index, power in enumerate(POWERS_DBM):
-        deck += [f"alter @vrf[sin] = [ 0 {emf(power):.6g} {design.FREQUENCY} ]",
+        deck += [f"alter @vrf[sin] = [ 0 {design.source_emf(power):.6g} {design.FREQUENCY} ]",
                  f"tran 10p {STOP} 0 10p", f"wrdata out{index}.txt v(load)", "destroy all"]
     deck += [".endc"]
     run(deck, folder, "p1db")
@@ -36,7 +35,7 @@ def main():
         amplitude, _ = measure.fourier(time, out, design.FREQUENCY, *WINDOW)
         if amplitude <= 0:
             raise BenchError(f"no output tone at {power} dBm")
-        gains.append(20 * math.log10(amplitude / (emf(power) / 2)))
+        gains.append(20 * math.log10(amplitude / (design.source_emf(power) / 2)))
     p1db = measure.compression_point(POWERS_DBM, gains)
     print(f"p1db: small-signal gain {gains[0]:.2f} dB at code {design.REFERENCE_CODE}")
     print(f"p1db_in_dbm = {p1db:.3f}")

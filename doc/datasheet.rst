@@ -174,10 +174,12 @@ gives each block its own supply branch there at tt:
 
 The core's share falls with the code, because every unit draws 19.75 times the DAC current.
 
-In the shifter bench, the output phase came within 1 degree of its final value at most 31.8 ns after
-the state pins changed at tt, ss_cold and ss_hot, and 32.8 ns at ff_cold (29.2 ns median at tt,
-logic clock included). Within a state the phase then moved by at most 1.25, 1.49, 1.11 and 1.75
-degrees at tt, ss_cold, ss_hot and ff_cold.
+In the shifter bench, the output phase came within 1 degree of its final value at most 32.1, 32.8,
+32.7 and 31.6 ns after the state pins changed at tt, ss_cold, ss_hot and ff_cold (29.5 ns median at
+tt). About 22.2 ns of that is the logic's latency to the next clock edge and through its clock
+delay, and the rest is the core's settling after the code pins move. Over the last 12 ns of a 25 ns
+state transient the phase then moved by at most 0.23, 0.45, 0.15 and 0.35 degree at the four
+corners.
 
 Results
 -------
@@ -480,23 +482,23 @@ with its large-signal unit law (``make model-drive``, at tt) gives:
      - phase_rms, worst of 2.3, 2.4 and 2.5 GHz (degree)
      - Largest move of a state's phase from -25 dBm (degree)
    * - -35
-     - 5.58
-     - 1.50
+     - 6.14
+     - 1.54
    * - -30
-     - 5.36
-     - 1.13
+     - 5.92
+     - 1.16
    * - -25
-     - 4.72
+     - 5.26
      - 0
    * - -20
-     - 6.29
-     - 3.27
+     - 5.97
+     - 3.40
    * - -16
-     - 9.35
-     - 9.22
+     - 9.08
+     - 9.46
 
-Whole-core transients at -35, -25 and -16 dBm agree with the model within 0.13 degree at -35 dBm and
-move up to 0.9 degree less at -16 dBm. A state's phase stays within 0.6 degree of its calibrated
+Whole-core transients at -35, -25 and -16 dBm agreed with an earlier fit of the model within 0.13
+degree at -35 dBm and moved up to 0.9 degree less at -16 dBm. A state's phase stays within 0.6 degree of its calibrated
 value only from -26 to -24 dBm, so the signal should be held near the calibration tone's level.
 
 Curves

@@ -320,42 +320,45 @@ rounding.
 phase_rms budget
 ----------------
 
-The plan allots 6.4 degrees to the network's systematic terms (ideal network with fixed weights, node
-capacitance and self-resonance, interpolation shape) and 0.8, 0.8 and 0.6 degrees to the random
-terms (calibration points, code steps, drift). Against that:
+The plan's budget, rebuilt after the corner closure from measured levers (design review G6), allots
+4.2 degrees to the ideal network over its corner spread with one set of pins, 0.9 to node
+capacitance and self-resonance, 0.2 to the interpolation shape, 0.6 to the calibration points and
+0.5 to the state codes, the drift and the drive: 6.1 degrees as a linear sum. Against that, at the
+converged transient step:
 
 .. list-table::
    :header-rows: 1
 
    * - Contributor
-     - Plan (degree)
      - Reached at tt
      - Reached at ff_cold
      - Run
-   * - Network alone with ideal codes
-     - 6.4
+   * - Network alone with ideal codes (ideal network, node capacitance, self-resonance and shape)
      - 5.91
      - 5.98
      - corner table, extracted
-   * - Calibration points (crossing error of the detector)
-     - 0.8
-     - 3.4 and 3.5
-     - 3.1 and 3.1
+   * - Calibration points (network phase at the found codes less -90 and -270 degrees)
+     - 0.17 and 0.75
+     - @@FF_M90@@ and @@FF_M270@@
      - shifter cal_m90 and cal_m270 of the sign-off run
-   * - Drift within a measuring window
-     - 0.6
-     - 1.25
-     - 1.75
-     - shifter bench of the sign-off run
+   * - Crossing error beyond the code step
+     - 0 and 0
+     - @@FF_CROSS90@@ and @@FF_CROSS270@@
+     - shifter log of the sign-off run
+   * - Drift within a state's last 12 ns
+     - 0.23
+     - 0.35
+     - shifter state transients of the sign-off run
    * - Whole circuit, phase_rms
-     - 6
-     - 9.6
-     - 8.6
+     - 6.42
+     - @@FF_PHASE_RMS@@
      - sign-off run
 
-The calibration points are the contributor furthest from the plan. A crossing error of 3.4 degrees at
-both calibration codes moves every state code, and at tt it adds about 4 degrees to the network's
-floor. The three attempts on phase_rms:
+The network alone is already near 6 degrees, so it sets phase_rms. The calibration points are now
+held by the code step: at tt the -90 degree point lands within 0.4 degree per code and the -270
+degree point within 1.3 degrees per code (design review G8). Before the step was converged, a 3.4
+degree shift of both points stood here as the detector's crossing error and added about 3 degrees to
+the network's floor (design review G10). The three attempts on phase_rms:
 
 1. R0 lowered from 150 to 120 ohm and C1 raised from 0.3 to 0.375 pF, with the buffer input cut from
    101.5 to 22 fF per side: the network alone fell from 6.5 degrees in the first circuit to 5.9
@@ -363,10 +366,11 @@ floor. The three attempts on phase_rms:
 2. Weights from the whole circuit's S21 rather than the network's phase, taken again from the
    extracted core: function fell to 1.35 degrees at tt.
 3. Detector crossing: a preamplifier ahead of the comparator and output resets brought the block
-   deck's crossing to 0.1 degree at tt, but the whole circuit still misses by 3.4 degrees.
+   deck's crossing to 0.1 degree at tt. With the transient converged, the whole circuit's crossing
+   lies within the code step at tt.
 
-The network alone is near the limit on its own, so phase_rms is out of reach with this node
-loading; the row stays open with 9.6 degrees at tt.
+The row stays open with 6.42 degrees at tt. What is left needs the network's node capacitance and
+R0 C1 moved as the revised plan sets out (design review G7).
 
 Power
 -----
@@ -423,12 +427,14 @@ and takes the RMS phase error over the 21 frequencies of the S-parameter deck. A
 phase agrees with the transistor core within 0.06 degree at nine codes (``make model-check``, schematic
 core), and at the found codes of a tt shifter run its state phases agreed within 0.24 degree at 2.3
 GHz. With an ideal detector (the crossing exactly at -90 and -270 degrees) the model gives 6.24
-degrees at tt, with codes 173 and 35. The fitted law puts the crossings 3.3 and 2.8 degrees above
--90 and -270 degrees, gives codes 181 and 37 as the logic found, and raises the figure to 9.4
-degrees. The crossing error of the detector is therefore worth about 3.2 degrees of phase_rms at tt.
+degrees at tt, with codes 173 and 35. The law fitted from the converged calibration transient puts
+the crossings 0.00 and 0.10 degree from -90 and -270 degrees and gives the same codes as the logic.
+The law fitted from the 20 ps gear transient before put them 3.3 and 2.8 degrees above, with codes
+181 and 37 and 9.4 degrees; that was the transient's integration error, which the law had absorbed
+(design review G10).
 
-In a full ``signoff run signoff/phase_shifter.toml`` of the working tree (the same figures as the
-``.ci/run`` named in the README) the model found the logic's codes at every corner:
+In a full ``signoff run signoff/phase_shifter.toml`` of the working tree at the converged step
+(@@RUN_NAME@@) the model found the logic's codes at every corner:
 
 .. list-table:: Model against the transistors (shifter bench, extracted core)
    :header-rows: 1
@@ -439,34 +445,12 @@ In a full ``signoff run signoff/phase_shifter.toml`` of the working tree (the sa
      - phase_rms (degree)
      - Model (degree)
      - Agreement (degree)
-   * - tt
-     - 181, 37
-     - 181, 37
-     - 9.60
-     - 9.43
-     - 0.17
-   * - ss_cold
-     - 255, 88
-     - 255, 88 (cal_error)
-     - 16.29
-     - 16.19
-     - 0.10
-   * - ss_hot
-     - 255, 70
-     - 255, 70 (cal_error)
-     - 17.34
-     - 17.17
-     - 0.17
-   * - ff_cold
-     - 100, 19
-     - 100, 19
-     - 8.63
-     - 8.44
-     - 0.19
+@@MODEL_ROWS@@
 
-Under mismatch the agreement is poor. Over the eight samples of the same run it ranged from 0.19 to
-8.4 degrees, and the model's codes differed from the logic's in six samples (by up to 26 codes at
--90 degrees in sample 5). The law is read at the filter, ahead of the comparator, so the comparator's
+Under mismatch the agreement was poor. Over the eight samples of the corner closure's run (20 ps gear
+transient, model fitted in every sample) it ranged from 0.19 to 8.4 degrees, and the model's codes
+differed from the logic's in six samples (by up to 26 codes at -90 degrees in sample 5). The bench
+now fits the model at the corners only. The law is read at the filter, ahead of the comparator, so the comparator's
 own offset (1.7 degrees one sigma, see Detector) and its decisions near zero are not in it, and with
 the detector's offset of 15 degrees a small error in the law moves the found code far along the flat
 part of the phase curve. The specification holds the model to the transistors at the corners only.
@@ -503,10 +487,11 @@ fits a large-signal law of the units from transient block simulations of a bridg
 shunt pair, driven in antiphase at 2.4 GHz through 50 ohm at codes 17 to 255 with 1 to 140 mV peak
 across the unit. The fundamental of the port current gives each unit's admittance against
 amplitude, and the model carries it as ratios of 1/L and of the loss to their small-signal values.
-At 100 mV across a unit, 1/L falls by 9 to 25 percent and the loss rises 1.4 to 2.5 times. The model
-is calibrated at -25 dBm with an ideal detector (code_90 175, code_270 35), the codes are held, and
-the network is solved again at each drive from -35 to -16 dBm, with the units' amplitudes iterated
-20 times (last change at most 1.7e-12).
+At 100 mV across a unit, 1/L falls by 9 to 25 percent and the loss rises 1.4 to 2.5 times. The drive
+decks run with trapezoidal integration at 10 ps (see Transient step convergence); the record below
+was made with them. The model is calibrated at -25 dBm with an ideal detector (code_90 173, code_270
+35), the codes are held, and the network is solved again at each drive from -35 to -16 dBm, with the
+units' amplitudes iterated 20 times (last change at most 2.0e-12).
 
 .. list-table:: Model at tt, calibrated at -25 dBm, codes held (``make model-drive``)
    :header-rows: 1
@@ -516,30 +501,30 @@ the network is solved again at each drive from -35 to -16 dBm, with the units' a
      - gain_rms, worst (dB)
      - Largest move of a state's phase from -25 dBm (degree)
    * - -35
-     - 5.58, 1.18, 3.83
-     - 0.51
-     - 1.50
+     - 6.14, 1.72, 3.52
+     - 0.50
+     - 1.54
    * - -30
-     - 5.36, 1.07, 4.02
-     - 0.52
-     - 1.13
+     - 5.92, 1.58, 3.70
+     - 0.50
+     - 1.16
    * - -25
-     - 4.72, 0.98, 4.59
-     - 0.54
+     - 5.26, 1.28, 4.26
+     - 0.52
      - 0
    * - -20
-     - 2.87, 2.25, 6.29
-     - 0.61
-     - 3.27
+     - 3.38, 2.04, 5.97
+     - 0.60
+     - 3.40
    * - -16
-     - 1.18, 5.43, 9.35
-     - 0.83
-     - 9.22
+     - 1.19, 5.15, 9.08
+     - 0.82
+     - 9.46
 
 The move stays within the plan's 0.6 degree for drift only from -26 to -24 dBm. The units' 1/L falls
-with their swing, as the unit's peak RF current of 0.39 of its bias (``unit_current_ratio``) leads
+with their swing, as the unit's peak RF current of 0.40 of its bias (``unit_current_ratio``) leads
 one to expect. A new calibration at -16 dBm moves the codes by one or two and leaves phase_rms at
-8.07 degrees, so most of the drift is the network's own compression and not a calibration error. The
+7.87 degrees, so most of the drift is the network's own compression and not a calibration error. The
 calibration tone and the signal should therefore be at the same level, and the datasheet says so.
 
 ``python3 scripts/model_drive.py --transistors`` compares the law with whole-core transients at -35,
@@ -702,41 +687,193 @@ Design failures
        sigma and no search on a bound, but the whole circuit's operating point then failed at
        ss_cold, so the change was taken back (see Calibration under mismatch).
 
+Transient step convergence
+--------------------------
+
+A transient's integration error shifts the phase of a 2.4 GHz tone, and it falls as the square of
+the maximum step. ``make step-convergence`` (``scripts/step_convergence.py``) runs the analog core
+with the extracted inductor core, without the logic, at a fixed code with the -25 dBm calibration
+tone, and takes the network's phase out against in by Fourier analysis over 10 to 20 ns. It finds
+the code nearest -90 and -270 degrees at each corner in AC, runs each at six maximum steps with gear
+and trapezoidal integration (reltol 1e-3, as in the shifter bench), and compares each with the AC
+phase at the same code. The phase moved by at most 0.002 degree between the two halves of the
+window, so every run was settled.
+
+.. list-table:: Network phase in a transient less its AC phase, degree (make step-convergence)
+   :header-rows: 1
+
+   * - Corner, code (AC phase)
+     - Method
+     - 20 ps
+     - 10 ps
+     - 7 ps
+     - 6 ps
+     - 5 ps
+     - 2.5 ps
+   * - tt, 173 (-89.83)
+     - gear
+     - -4.14
+     - -1.07
+     - -0.53
+     - -0.39
+     - -0.27
+     - -0.07
+   * -
+     - trapezoidal
+     - -1.10
+     - -0.27
+     - -0.13
+     - -0.10
+     - -0.07
+     - -0.02
+   * - tt, 34 (-270.55)
+     - gear
+     - -2.69
+     - -0.77
+     - -0.42
+     - -0.33
+     - -0.26
+     - -0.12
+   * -
+     - trapezoidal
+     - -0.78
+     - -0.26
+     - -0.17
+     - -0.14
+     - -0.12
+     - -0.09
+   * - ff_cold, 95 (-90.27)
+     - gear
+     - -3.60
+     - -0.90
+     - -0.43
+     - -0.31
+     - -0.21
+     - -0.03
+   * -
+     - trapezoidal
+     - -0.93
+     - -0.21
+     - -0.09
+     - -0.06
+     - -0.03
+     - +0.02
+   * - ff_cold, 17 (-270.92)
+     - gear
+     - -2.26
+     - -0.63
+     - -0.33
+     - -0.26
+     - -0.19
+     - -0.08
+   * -
+     - trapezoidal
+     - -0.64
+     - -0.19
+     - -0.12
+     - -0.10
+     - -0.08
+     - -0.05
+
+Trapezoidal integration at a step gives what gear gives at half of it. At the -270 degree codes the
+trapezoidal column settles near -0.08 and -0.04 degree rather than zero: the units carry their
+largest swing there, and that remainder is the phase at -25 dBm against the small-signal phase, not
+integration error. Trapezoidal integration at 7 ps is the coarsest setting within 0.2 degree of AC at
+both codes and both corners (worst -0.17 degree at the tt -270 degree code, of which about 0.08 is
+the drive), so every transient of the shifter bench runs at it. 5 ps would halve the integration
+error but cost 40 percent more time in a bench that sets the length of CI (see Whole-circuit bench).
+Gear at 20 ps, the shifter bench's step before, was 2.3 to 4.1 degrees off.
+
+The other transients that measure a 2.4 GHz phase or amplitude were checked the same way at two
+steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transient
+     - Before
+     - Record
+     - Now
+   * - Drive law of the phase model (``make model-drive``, bridging unit and shunt pair at codes 37
+       and 181, 1 mV and the largest drive)
+     - gear, 10 ps
+     - Against trapezoidal at 2.5 ps: gear at 10 ps was 0.7 percent and 0.22 degree off on the
+       large-to-small admittance ratio and 2.7 percent on the fitted loss ratio; trapezoidal at
+       10 ps was within 0.17 percent and 0.05 degree on the ratio and 0.55 percent on the loss ratio,
+       in the same run time.
+     - trapezoidal, 10 ps
+   * - Peak RF current of the unit devices against their bias (``make unit-bench``,
+       ``benches/blocks/unit.sp``), ff_cold and tt
+     - gear, 10 ps
+     - The ratio read 1.8 percent low at ff_cold (0.390 against 0.397) and 1.4 percent at tt
+       against trapezoidal at 2.5 ps; trapezoidal at 5 ps is within 0.1 percent at both.
+     - trapezoidal, 5 ps
+   * - Detector crossing and slopes (``benches/blocks/detector.sp``), tt and ff_cold
+     - gear, 2 ps
+     - Trapezoidal at 2 ps moves the crossings by 0.001 degree and the slopes by 0.1 percent.
+     - unchanged
+   * - Large step before a small one (``benches/blocks/detector_step.sp``), tt
+     - gear, 2 ps
+     - Trapezoidal at 2 ps moves the shift by 0.0006 degree.
+     - unchanged
+   * - Offset storage (``benches/blocks/detector_offset.sp``), tt, seed 1
+     - gear, 2 ps and 10 ps
+     - Trapezoidal moves the stored crossing by 0.004 degree and the latch offset by 0.012 degree.
+       The 10 ps part drives its comparator with DC and carries no tone.
+     - unchanged
+   * - Input 1 dB compression (sign-off bench ``p1db``), tt
+     - gear, 10 ps
+     - Gear at 5 ps moves p1db by 0.018 dB, because every gain is taken against -35 dBm in the same
+       run; the printed small-signal gain reads 0.12 dB low at 10 ps and feeds no row.
+     - unchanged
+
+The limiter and filter-step decks need none: the limiter's recorded figure is its input capacitance
+from AC, and the filter-step deck carries no tone. The detector decks at ff_cold other than
+``detector.sp`` were not run at a second step.
+
 Whole-circuit bench
 -------------------
 
-The ``shifter`` bench releases reset 50 ns into a transient with a 40 MHz clock (100 ps edges) and a
-2.4 GHz tone of -25 dBm available from 50 ohm. The logic runs in ngspice through d_cosim and reaches
-cal_done 428 ns after reset release at tt. The bench then steps the state pins through all sixteen
-states, two clocks each, and takes each state's phase by Fourier analysis of the last 12 ns of its
-window. It reads code_90 as the state-0 code and code_270 from the code bus in the clock before
-cal_done, where the logic shows it. The small-signal deck then runs the analog core without the
-logic at the sixteen state codes and both calibration codes (S-parameters over 2.3 to 2.5 GHz and
-the network's own phase at 2.4 GHz).
+The ``shifter`` bench releases reset 50 ns into a transient of the whole circuit with a 40 MHz clock
+(100 ps edges) and a 2.4 GHz tone of -25 dBm available from 50 ohm. The logic runs in ngspice
+through d_cosim and reaches cal_done about 478 ns after the release. This calibration transient
+runs with trapezoidal integration at a 7 ps maximum step (see Transient step convergence) and ends
+15 ns after the clock that raises cal_done, where the code pins hold the state-0 setting. It gives
+cal_time, code_270 (shown by the logic for one clock before cal_done) and the filtered detector
+output at each of the 17 strobes for the phase model.
 
-Both decks place the analog core first under the same hierarchy, so a mismatch seed reaches the same
-devices in both. The bench prints the DC level of the DAC's replica bias node from each deck and
-fails when they differ by more than 1 mV; that node lies outside the drawn core, so its name survives
-extraction. In the tt run with the extracted core they agreed exactly (0.561502 V in both).
+The state codes then come from the logic alone. A second deck runs the same compiled logic with its
+bridges, clock delay and output buffers, and feeds its comp pin a source that crosses mid-rail at
+the instants where the calibration's comparator output did. The bench fails unless the replayed
+logic tries the same code at every strobe and raises cal_done at the same clock. The state pins
+then step through all sixteen states, one clock each, and the bench reads each state's code and
+invert setting and the logic's latency from the state pins' step to the last pin that moves. Only
+digital levels are read there, so that deck runs at a 50 ps step.
 
-The bench also prints how long each state takes to settle. In the sign-off run of ``.ci/run`` the
-phase came within 1 degree of its final value at most 31.8 ns after the state pins changed at tt,
-ss_cold and ss_hot and 32.8 ns at ff_cold (29.2 ns median at tt, the logic's clock included). That is
-before the last 12 ns of the 50 ns window, which is the part measured. The phase moved by at most 1.25,
-1.49, 1.11 and 1.75 degrees between the two halves of a measuring window at tt, ss_cold, ss_hot and
-ff_cold. A state whose phase never stays within 1 degree is named in the log and given no switching
-time.
+Each state is then measured at real drive in a transient of the analog core alone, 25 ns long at
+the calibration's step: the code and invert pins, driven through the logic's own output buffers,
+step at 1 ns from the previous state's setting to this one, and the phase is taken by Fourier
+analysis over the last 12 ns. The bench fails unless the pins hold the logic's setting at the end of
+each run. The switching time is the logic's latency plus the time until the phase stays within 1
+degree of its final value, and the drift is the phase move between the two halves of the last 12
+ns. The small-signal deck then runs the analog core without the logic at the sixteen state codes and
+both calibration codes (S-parameters over 2.3 to 2.5 GHz and the network's own phase at 2.4 GHz),
+and also one code below each calibration code, so that the log shows how far each crossing lies
+beyond the code step. A mismatch sample judges only cal_time, cal_m90 and cal_m270, so it takes
+code_90 from the calibration transient's pins, leaves out the replay, the state transients and the
+phase model, runs the small-signal deck at the four calibration settings alone, and says so in its
+log.
 
-One typical run takes about 24 minutes on one core with the extracted core, of which the phase
-model's block simulations take about one, and the ``shifter`` bench is given 40 minutes. In the
-mismatch samples those block simulations took 14 to 19 minutes, and three of eight samples of a
-development run on three cores (``signoff sim ... shifter --corner tt --samples 8 -j 3``) stopped
-in them at the 40-minute limit after printing every row's figure. The kit's draws follow the order
-of the instances, so the block decks never saw a sample's own draw anyway. The bench therefore fits
-the model at the corners only, where its rows are judged, and says so in a sample's log. The
-``sparam`` bench solves 512 operating points and two S-parameter sweeps; its
-ss_cold run took 28 minutes in a full sign-off run on the working tree and did not finish within 30
-minutes in the first run of ``.ci/run``, so it is given 45.
+Every deck places the analog core first under the same hierarchy, so a mismatch seed reaches the
+same devices in all of them. The bench prints the DC level of the DAC's replica bias node from each
+deck and fails when they differ by more than 1 mV; that node lies outside the drawn core, so its
+name survives extraction. In the tt run of the sign-off run it read 0.561502 V in every deck.
+
+@@BENCH_TIMES@@
+
+The ``sparam`` bench solves 512 operating points and two S-parameter sweeps; its ss_cold run took 28
+minutes in a full sign-off run of the corner closure and did not finish within 30 minutes in a first
+run of ``.ci/run``, so it is given 45.
 
 Unit stability
 --------------
@@ -872,7 +1009,9 @@ With the second muted trial in place (``signoff sim ... shifter --corner tt,ss_h
 Four samples now meet cal_m90 (none did before) and one search ends on a bound (four before), but
 cal_m270 is still missed in five samples, by up to 16.0 degrees. With the block deck's 4.0 degrees
 one sigma on top of the 3.4 degrees of systematic error, misses of this size are expected in a few
-samples, but the -270 degree errors are larger than the deck's spread. The network amplitudes at the taps in the phase model
+samples, but the -270 degree errors are larger than the deck's spread. Those 3.4 degrees, and every
+figure of this section, came from the 20 ps gear transient (design review G10); the figures at the
+converged step are in Baseline at the converged step. The network amplitudes at the taps in the phase model
 (about 9 mV per side at the input and 7 mV at the output at -90 degrees, 17 and 6 mV at -270
 degrees, with under 0.3 mV of common mode) lie within the deck's range, so amplitude is not the
 cause. The cause was not separated. The found -90 degree code also spreads from 146 to 255 over
@@ -978,9 +1117,10 @@ Unit current at real drive
 
 ``make unit-bench`` runs the analog core at ff_cold with the -25 dBm tone and the DAC at code 17 (the
 -270 degree code of the corner table there) and compares the peak RF drain current of the forward and
-return devices of a bridging and a shunt unit with their bias. The worst ratio is 0.39, in the shunt
-unit's return device, against the one third that keeps the inductance independent of the drive
-(0.15 and 0.24 in the bridging unit, 0.23 in the shunt unit's forward device). It was 0.67 in the
+return devices of a bridging and a shunt unit with their bias. The worst ratio is 0.40 (0.397), in
+the shunt unit's return device, against the one third that keeps the inductance independent of the
+drive (0.15 and 0.24 in the bridging unit, 0.23 in the shunt unit's forward device). The deck ran at
+a 10 ps gear step before, which read every ratio about 1.8 percent low (0.39). It was 0.67 in the
 first circuit. Three steps were taken:
 
 1. The return pair's tail raised from an equal share to 10 of 16 units: the return device's bias
@@ -991,7 +1131,7 @@ first circuit. Three steps were taken:
 
 A larger share still for the return pair lowers gm1 gm2 at the same total current and raises every
 code, and the power row (23.4 mW at code 255) leaves no room for a larger tail. The row
-``unit_current_ratio`` stays open with 0.39.
+``unit_current_ratio`` stays open with 0.40.
 
 Detector
 --------
@@ -1134,9 +1274,10 @@ Storage thus brings the detector's untrimmed error from 17.7 to 4.0 degrees one 
 signal. What is left is mostly the mixers' offset, which moves with the tone's amplitude (3.5
 degrees one sigma at 6 mV and 1.7 at 21 mV, case Z1), and the latch pair (1.7 degrees, case Z2).
 The reviewer's draws of a scratch copy gave 12.9 and 1.9 degrees. ``limiter_offset_budget`` stays
-open against the plan's 0.7 degree. At tt without
-mismatch the whole circuit still misses -90 and -270 degrees by 3.43 and 3.49 degrees (shifter bench,
-stored offset -0.06 mV at the filter), so that error is not an offset and storage leaves it.
+open against the plan's 0.7 degree. The whole circuit's misses of 3.43 and 3.49 degrees at tt
+without mismatch, recorded here before, were the calibration transient's own integration error at a
+20 ps gear step (design review G10). At the converged step the whole circuit misses by 0.17 and 0.75
+degree at tt, within the code step (see Baseline at the converged step).
 
 Block decks across the corners
 ------------------------------

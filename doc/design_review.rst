@@ -116,7 +116,7 @@ Second reading of the plan
      - blocks
      - R0 raised from 50 to 150 ohm and C1 lowered to 0.3 pF, which raises the unit inductance and
        lowers the unit currents for the same drive. S21 is +4.6 dB at tt in the worst state.
-     - ``shifter`` s21_min at tt. The current ratio is 0.67 at ff_cold (``make unit-bench``), still
+     - ``shifter`` s21_min at tt. The current ratio is 0.40 at ff_cold (``make unit-bench``), still
        over one third: ``unit_current_ratio`` in ``signoff/pending``.
    * - 3
      - phase_rms and gain_rms can pass on the schematic core while the requirement is for the
@@ -167,10 +167,13 @@ run" is the run of ``.ci/run`` whose table is in the README.
      - The detector crossing missed by 3.0 and 6.6 degrees in the whole circuit.
      - blocks cal_m270
      - Linear limiters, swapped Gilbert cells, a DC preamplifier ahead of the comparator and a
-       filter reset. The whole-circuit error is 3.4 and 3.5 degrees at tt and 3.1 at ff_cold, still
-       above the 1 degree of the plan though within the row's 6 degrees.
-     - Shifter cal_m90 and cal_m270; ``benches/blocks/detector.sp``: crossing 0.10 degree at tt and
-       0.64 at ss_cold, latch-input slope 8.6 and 3.0 mV per degree with 6 mV of signal.
+       filter reset. The whole-circuit error of 3.4 and 3.5 degrees that stood here afterwards was
+       the transient's own integration error at a 20 ps gear step, not the detector's (G10). At the
+       converged step the whole circuit misses by 0.17 and 0.75 degrees at tt, which
+       the code step explains.
+     - Shifter cal_m90 and cal_m270 of the sign-off run; ``benches/blocks/detector.sp``: crossing
+       0.10 degree at tt and 0.64 at ss_cold, latch-input slope 8.6 and 3.0 mV per degree with 6 mV
+       of signal.
    * - F4
      - code_90 beyond 255 at both slow corners.
      - blocks function at ss_cold and ss_hot
@@ -200,12 +203,13 @@ run" is the run of ``.ci/run`` whose table is in the README.
      - degrades function
      - The shifter bench prints the switching time and the drift between the halves of the
        measuring window.
-     - Shifter bench of the sign-off run: switching time 31.8 ns worst at tt (32.8 at ff_cold), drift
-       1.25 degrees at tt (1.75 at ff_cold).
+     - Shifter bench of the sign-off run, state transients at the converged step: switching time
+       32.1 ns worst at tt (31.6 at ff_cold), drift 0.23 degree at tt
+       (0.35 at ff_cold).
    * - F8
      - Peak RF current of a unit device 0.67 of its bias at ff_cold.
      - degrades phase at real drive
-     - Return pair takes 10 of the 16 tail units, R0 lowered to 120 ohm. 0.39 remains against one
+     - Return pair takes 10 of the 16 tail units, R0 lowered to 120 ohm. 0.40 remains against one
        third.
      - ``make unit-bench`` at ff_cold, code 17.
    * - F9
@@ -230,7 +234,7 @@ run" is the run of ``.ci/run`` whose table is in the README.
      - A lower R0 leaves the return device at 0.45 of its bias at ff_cold.
      - blocks cal_m270 at ff_cold
      - Return pair takes the larger share (10 of 16 units).
-     - ``make unit-bench``: 0.39 at the shunt unit's return device.
+     - ``make unit-bench``: 0.40 at the shunt unit's return device.
    * - Q1
      - code_270 near 15 at the fastest corner, and no window bound fits at code_90 = 220.
      - blocks phase_rms at ff_cold, cal_m90
@@ -328,6 +332,109 @@ value is involved. The cases below were shown. Built in the project, the same de
        at tt.
      - ``make detector-offset`` (``mute_residue``); shifter cal_m270 at ss_hot and the cal rows at
        every corner.
+
+Review of the corner closure
+----------------------------
+
+The drawn and extracted core, the model, the logic through OpenROAD and the datasheet were read as
+netlists and benches, the shifter bench was run again at tt and ss_cold, and three measurements were
+made beside it: the whole circuit's crossing split into its contributors with fixed-code decks at
+several transient steps, the slow corners' tuning current split into factors with lone-core decks,
+and phase_rms split into levers with the phase model. G9 and G10 are closed. The others stay open
+until the unit, the DAC reference and the bias are rebuilt to fit 1.08 V (G1 to G4, G8) and the
+detector, the buffer and the network's margin follow (G5 to G7), and their parts stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - G1
+     - The unit's stacks (PMOS load, gyrator device, tail and loop amplifiers on a 0.76 vdd
+       reference) need 1.17 to 1.23 V at ss_cold and 1.29 to 1.42 V at ss_hot. At 1.08 V the tails
+       fall into triode, their mirror ratio drops to 0.76 to 0.89, and the units need 1.28 and 1.59
+       times the current of tt for -90 degrees, so code_90 leaves the DAC's range.
+     - blocks function and cal_m90 at both slow corners
+     - Open. Tail-less transconductors between PMOS current sources and vss, common mode held by
+       conductance at the nodes rather than by loop amplifiers.
+     - Corner table: no code_90 at ss_cold and ss_hot (code_180 174 and 147); ``unit_headroom`` in
+       the pending list.
+   * - G2
+     - The DAC reference runs at 13.6 uA/um against 26 to 41 uA/um in the units and gives 0.63 and
+       0.82 times its tt current at ss_cold and ss_hot, where the units need more. Its single slice
+       spreads the full scale 12.6 percent one sigma.
+     - blocks the slow corners and cal_m90_mismatch
+     - Open. A reference at the units' current density and drain voltage, built of several slices,
+       with a start-up that the whole circuit's operating point reaches at ss_cold.
+     - ``make dac-reference`` (12.6 percent one sigma over seeds 1 to 8).
+   * - G3
+     - The main bias core gives 28.8 uA instead of 48 uA at ss_cold. With an ideal bias the buffer
+       gains 6.5 dB and the balun 2.7 dB there.
+     - blocks s21_min at ss_cold
+     - Open. A bias core that keeps its relation at 1.08 V and -40 C.
+     - s21_min at ss_cold in the sign-off run (-8.53 dB).
+   * - G4
+     - At ss_hot the unit's branch resistance is 78 ohm against 30 ohm at tt, which costs the
+       network 5 dB.
+     - blocks s21_min at ss_hot
+     - Open. Loss cancellation that tracks temperature, from the same current as the
+       transconductors, and the feedback resistors' phase lag.
+     - s21_min at ss_hot in the sign-off run (-7.41 dB).
+   * - G5
+     - Four blocks depart from the topologies that the specification names: the unit has no
+       feedback resistors Rf, the DAC switches its sinks off rather than steering them, the buffer
+       is a three-stage amplifier with a resistive pull-up, and the mixer is a pair of Gilbert cells.
+       No rsil resistor is used.
+     - blocks conformance, and the Gilbert cells carry the offset that moves with amplitude (Z1)
+     - Open. Each block as the specification names it.
+     - The cells.
+   * - G6
+     - The phase_rms budget of the plan summed to 7.7 degrees against 6, so the row had no margin on
+       paper.
+     - blocks phase_rms
+     - Open. Budget rebuilt from measured levers (about 5.8 degrees at any one corner).
+     - phase_rms at every corner in the sign-off run (6.42 degrees at tt); network alone
+       5.91 degrees at tt in the corner table.
+   * - G7
+     - The model gives 4.5 degrees at tt and 5.2 at ff_cold with ideal calibration and each corner's
+       own weights. Node capacitance removed would save 1.3 degrees, and the ideal lattice has its
+       minimum near R0 C1 = 55 ps against 45 ps here.
+     - blocks the margin of phase_rms
+     - Open. R0 C1 near 55 ps, node budget weighted to mid and out, pins chosen over all four
+       corners.
+     - Node table and network-alone figure in the design notes.
+   * - G8
+     - One code at -270 degrees is 1.37 degrees at tt and 2.0 at ff_cold, and a one-code miss there
+       moves phase_rms by up to 3 degrees through the state law.
+     - blocks phase_rms at ff_cold
+     - Open. At most 1 degree per code at both calibration points at every corner, with finer DAC
+       steps at low codes.
+     - The -270 degree code step in the shifter log (network -270.55 and -269.25
+       degrees one code apart at tt).
+   * - G9
+     - The node-budget deck of ``scripts/corner_table.py`` stopped with "Too few parameters"
+       because the detector's zero pin was missing, so ``make tables`` did not run.
+     - blocks the records
+     - Closed. The pin is connected, and a unit test builds and runs the sweep (two codes at tt),
+       network-alone, node-budget and resonance decks.
+     - ``make tables`` runs through; ``tests/python/test_corner_table.py`` under ``make test``.
+   * - G10
+     - The shifter bench's calibration transient (gear, 20 ps maximum step) moved the network's
+       phase at 2.4 GHz by 3 to 4 degrees. The 3.4 degree crossing error recorded in F3 was this
+       integration error and not the detector's, and function, the drift, the switching time and
+       the model's detector law came from the same transient.
+     - blocks every transient row
+     - Closed. Every transient that measures a 2.4 GHz phase shows its step converged.
+       The shifter bench calibrates with trapezoidal integration at 7 ps (within 0.17 degree of AC
+       at both calibration codes at tt and ff_cold) and measures each state in a short transient at
+       the same step, at the code and balun state that the logic gives for it.
+     - ``make step-convergence`` (table in the design notes). Sign-off run: cal_m90 and cal_m270
+       0.17 and 0.75 degrees at tt, with no crossing error beyond the code step.
 
 Review of per-decision chopping (not built)
 -------------------------------------------

@@ -3,13 +3,14 @@
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
+from fenbeam.corners import NETLISTS
+
 ROOT = Path(__file__).resolve().parents[1]
-NETLISTS = ["netlists/allpass.spice", "netlists/detector.spice", "netlists/logic.spice",
-            "netlists/shifter_core.spice", "netlists/phase_shifter.spice"]
 
 
 class BenchError(RuntimeError):
@@ -25,7 +26,7 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def preamble(env, title, reltol="1e-4"):
+def preamble(env, title, reltol="1e-4", method="gear"):
     """Title, models, cells and options of a command bench's deck.
 
     rshunt puts 1e-12 S on every node: without it the operating point of the whole circuit with its
@@ -33,7 +34,7 @@ def preamble(env, title, reltol="1e-4"):
     """
     lines = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
     lines += [f".include {ROOT / path}" for path in NETLISTS]
-    lines += [f".options method=gear reltol={reltol} rshunt=1e12"]
+    lines += [f".options method={method} reltol={reltol} rshunt=1e12"]
     return lines
 
 
@@ -42,12 +43,24 @@ def run(deck, folder, name):
     path = Path(folder) / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n.end\n")
     print(f"bench: running {name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+
+    # Wait on the run itself, so its own processor time is known when several run at once
+    # The two streams go to separate files, because a warning on stderr can land inside a line of stdout.
+    started = time.monotonic()
+    streams = [Path(folder) / f"{name}.{stream}" for stream in ("stdout", "stderr")]
+    with streams[0].open("w") as out, streams[1].open("w") as err:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    print(f"bench: {name} took {time.monotonic() - started:.0f} s, {usage.ru_utime + usage.ru_stime:.0f} s of "
+          "processor time", flush=True)
+    log = "".join(stream.read_text(errors="replace") for stream in streams)
     (Path(folder) / f"{name}.log").write_text(log)
+    for stream in streams:
+        stream.unlink()
     bad = [line.strip() for line in log.split("\n")
            if line.strip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if result.returncode != 0 or bad:
+    if process.returncode != 0 or bad:
         raise BenchError(f"{name} failed: {(bad or log.split(chr(10))[-5:])[:3]}")
     return log
 
@@ -104,13 +117,16 @@ def core_wrapper():
             ".ends core_wrapper"]
 
 
+# Differential network gain, out against in, inside the analog core
+NETWORK = "(v(xdut.xcore.out_p) - v(xdut.xcore.out_n)) / (v(xdut.xcore.in_p) - v(xdut.xcore.in_n))"
+
 SP_PORTS = ["vp1 p1 0 dc 0 ac 1 portnum=1 z0=50", "cb1 p1 rf_in 100p",
             "vp2 p2 0 dc 0 portnum=2 z0=50", "cb2 p2 rf_out 100p"]
 
 
-def core_deck(env, title, vdd, stimulus):
+def core_deck(env, title, vdd, stimulus, **options):
     """Head of a deck of the analog core with DC code pins, up to and including .control."""
-    deck = preamble(env, title) + core_wrapper()
+    deck = preamble(env, title, **options) + core_wrapper()
     deck += [f"vdd vdd 0 {vdd}", "vstrobe strobe 0 0", "vzero zero 0 0"] + stimulus + code_sources(vdd)
     return deck + [f"XDUT {CORE_PINS} 0 core_wrapper", ".control"]
 

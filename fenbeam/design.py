@@ -17,9 +17,9 @@ WEIGHTS = [80, 128, 160, 183, 201, 217, 233]
 DRAW_PROBE = "xdut.xcore.xbias.rb"
 
 
-def source_emf():
-    """Peak open-circuit voltage of the source that gives the drive into a matched input."""
-    power = 1e-3 * 10 ** (DRIVE_DBM / 10)
+def source_emf(power_dbm=DRIVE_DBM):
+    """Peak open-circuit voltage of the source that gives an available power into a matched input."""
+    power = 1e-3 * 10 ** (power_dbm / 10)
     return 2 * (2 * power * SOURCE_OHM) ** 0.5
 
 

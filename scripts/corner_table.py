@@ -3,9 +3,7 @@
 
 import csv
 import json
-import subprocess
 import sys
-import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -13,56 +11,30 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from fenbeam import design, measure  # noqa: E402
-from fenbeam.bench import CORE_PINS, code_sources, core_wrapper, echoed, set_code  # noqa: E402
-from fenbeam.corners import CORNERS, header, kit_root, spiceinit  # noqa: E402
+from fenbeam import corners, design, measure  # noqa: E402
+from fenbeam.bench import NETWORK, BenchError, core_deck, echoed, preamble, run, set_code  # noqa: E402
 
 STEP = 2
 BAND_POINTS = 11
 DAC_LEGS = [f"@n.xdut.xcore.xdac.xmw{bit}.nsg13_lv_nmos[ids]" for bit in range(8)]
 DAC_LEGS += ["@n.xdut.xcore.xdac.xms8.nsg13_lv_nmos[ids]"]
-NETWORK = "(v(xdut.xcore.out_p) - v(xdut.xcore.out_n)) / (v(xdut.xcore.in_p) - v(xdut.xcore.in_n))"
+
+# Source of 2 V open circuit and load of the core decks
+STIMULUS = ["vrf src 0 dc 0 ac 2", "rsrc src rin 50", "cin rin rf_in 100p", "cblock rf_out load 100p",
+            "rload load 0 50"]
 
 
-EXTRACTED = ROOT / "build/extracted/inductor_core.spice"
-USE_EXTRACTED = False
+def simulate(env, lines, name):
+    """Run a deck in the corner's folder; a failed run raises."""
+    return echoed(run(lines + [".endc"], env["SIGNOFF_DIR"], name))
 
 
-def head(corner, title):
-    lines = [title, header(corner), f".include {kit_root()}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
-    for path in sorted((ROOT / "cells").glob("*.spice")):
-        if USE_EXTRACTED and path.stem == "inductor_core":
-            path = EXTRACTED
-        lines += [f".include {path}"]
-    lines += [f".include {ROOT / 'netlists' / name}" for name in ("allpass.spice", "detector.spice", "shifter_core.spice")]
-    return lines + [".options method=gear reltol=1e-4 rshunt=1e12"]
-
-
-def core_head(corner, title):
-    vdd = CORNERS[corner]["vdd"]
-    lines = head(corner, title) + core_wrapper()
-    lines += [f"vdd vdd 0 {vdd}", "vstrobe strobe 0 0", "vzero zero 0 0", "vrf src 0 dc 0 ac 2", "rsrc src rin 50",
-              "cin rin rf_in 100p", "cblock rf_out load 100p", "rload load 0 50"] + code_sources(vdd)
-    return lines + [f"XDUT {CORE_PINS} 0 core_wrapper", ".control"]
-
-
-def simulate(lines, name):
-    """Run a deck in a scratch folder; a failed run or a missing value raises."""
-    with tempfile.TemporaryDirectory() as folder:
-        (Path(folder) / "run.sp").write_text("\n".join(lines + [".endc", ".end"]) + "\n")
-        spiceinit(folder)
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                env={"SPICE_USERINIT_DIR": folder, "PATH": "/usr/local/bin:/usr/bin:/bin"})
-    if result.returncode != 0:
-        raise RuntimeError(f"{name} failed:\n{result.stdout[-1500:]}{result.stderr[-500:]}")
-    return echoed(result.stdout)
-
-
-def sweep(corner):
+def sweep(env, corner, codes=None):
     """Network phase, S21 and tuning current at 2.4 GHz against code (source of 2 V open circuit, so S21 = v(load))."""
-    vdd = CORNERS[corner]["vdd"]
-    lines = core_head(corner, f"* corner sweep {corner}")
-    codes = list(range(0, 256, STEP)) + ([255] if 255 % STEP else [])
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = core_deck(env, f"* corner sweep {corner}", vdd, STIMULUS)
+    if codes is None:
+        codes = list(range(0, 256, STEP)) + ([255] if 255 % STEP else [])
     for code in codes:
         lines += set_code(code, 0, vdd)
         lines += ["op", f"let itune = {' + '.join(DAC_LEGS)}", f"echo \"itune{code} = $&itune\"",
@@ -70,10 +42,10 @@ def sweep(corner):
                   "let netph = 180 / pi * ph(net)", "let s21ph = 180 / pi * ph(v(load))", "let s21db = db(v(load))",
                   f"echo \"net{code} = $&netph\"", f"echo \"s21ph{code} = $&s21ph\"", f"echo \"s21db{code} = $&s21db\"",
                   "destroy all"]
-    values = simulate(lines, f"sweep at {corner}")
+    values = simulate(env, lines, "sweep")
     missing = [code for code in codes if f"net{code}" not in values or f"s21ph{code}" not in values]
     if missing:
-        raise RuntimeError(f"sweep at {corner}: no values at codes {missing[:5]}")
+        raise BenchError(f"sweep at {corner}: no values at codes {missing[:5]}")
     net = unwrap([values[f"net{code}"] for code in codes], -90)
     s21 = unwrap([values[f"s21ph{code}"] for code in codes], None)
     return {"codes": codes, "net": net.tolist(), "s21": s21.tolist(), "gain": [values[f"s21db{code}"] for code in codes],
@@ -114,10 +86,10 @@ def state_codes(code_90, code_270, weights):
     return [(code, 0) for code in base] + [(code, 1) for code in base]
 
 
-def network_alone(corner, settings):
+def network_alone(env, corner, settings):
     """Band phase and gain RMS errors of the analog core at the given state settings."""
-    vdd = CORNERS[corner]["vdd"]
-    lines = core_head(corner, f"* network alone {corner}")
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = core_deck(env, f"* network alone {corner}", vdd, STIMULUS)
     for index, (code, invert) in enumerate(settings):
         lines += set_code(code, invert, vdd)
         lines += [f"ac lin {BAND_POINTS} {design.BAND[0]} {design.BAND[1]}"]
@@ -125,7 +97,7 @@ def network_alone(corner, settings):
             lines += [f"let ph = 180 / pi * ph(v(load)[{point}])", f"let db = db(v(load)[{point}])",
                       f"echo \"ph{index}_{point} = $&ph\"", f"echo \"db{index}_{point} = $&db\""]
         lines += ["destroy all"]
-    values = simulate(lines, f"network alone at {corner}")
+    values = simulate(env, lines, "network_alone")
     phases, gains = {}, {}
     for point in range(BAND_POINTS):
         key = point
@@ -133,7 +105,7 @@ def network_alone(corner, settings):
             phases[key] = [values[f"ph{index}_{point}"] for index in range(16)]
             gains[key] = [values[f"db{index}_{point}"] for index in range(16)]
         except KeyError as error:
-            raise RuntimeError(f"network alone at {corner}: {error} missing") from error
+            raise BenchError(f"network alone at {corner}: {error} missing") from error
     phase_rms, phase_at = measure.worst_over_frequency(phases, measure.rms_phase_error)
     gain_rms, _ = measure.worst_over_frequency(gains, measure.rms_gain_error)
     frequency = design.BAND[0] + phase_at * (design.BAND[1] - design.BAND[0]) / (BAND_POINTS - 1)
@@ -141,11 +113,11 @@ def network_alone(corner, settings):
     return {"phase_rms": phase_rms, "phase_at_ghz": frequency / 1e9, "gain_rms": gain_rms, "s21_min": worst_gain}
 
 
-def node_budget(corner, currents):
+def node_budget(env, corner, currents):
     """Capacitance at 2.4 GHz that each neighbour puts on the network's nodes, per side, in fF."""
-    vdd = CORNERS[corner]["vdd"]
+    vdd = float(env["SIGNOFF_VDD"])
     omega = 2 * np.pi * design.FREQUENCY
-    lines = head(corner, f"* node budget {corner}")
+    lines = preamble(env, f"* node budget {corner}")
     lines += [f"vdd vdd 0 {vdd}", "xbias vdd 0 nbal nbuf ndac nlo nrf nsp bias",
               "xdac nsp nsp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1",
               "xdd ndac ndac 0 0 sg13_lv_nmos w=2u l=0.5u ng=1",
@@ -155,7 +127,7 @@ def node_budget(corner, currents):
               "xbuf fin_p fin_n fout vdd 0 nbuf buffer", "vfp fip 0 dc 0 ac 1", "cfp fip fin_p 100p",
               "cfn fin_n fnn 100p", "rfn fnn 0 120", "rfo fout 0 50",
               # detector tap, the other inputs held by R0
-              "xdet dref_p dref_n dsig_p dsig_n 0 dcomp vdd 0 nlo nrf detector", "vdp dp 0 dc 0 ac 1",
+              "xdet dref_p dref_n dsig_p dsig_n 0 dcomp 0 vdd 0 nlo nrf detector", "vdp dp 0 dc 0 ac 1",
               "cdp dp dref_p 100p", "cdn dref_n dn 100p", "rdn dn 0 60", "csp dsig_p sp 100p", "rsp sp 0 60",
               "csn dsig_n sn 100p", "rsn sn 0 60",
               # series capacitor plates: bottom grounded, top grounded, bottom floating
@@ -178,7 +150,10 @@ def node_budget(corner, currents):
                   f"let capb = imag(-i(vcbb)) / {omega} * 1e15", f"echo \"cap_b = $&capb\"",
                   f"let capf = imag(-i(vctf)) / {omega} * 1e15", f"echo \"cap_f = $&capf\"",
                   "destroy all"]
-    values = simulate(lines, f"node budget at {corner}")
+    values = simulate(env, lines, "node_budget")
+    missing = [key for key in ("balun", "buffer", "detector", "cap_a", "cap_b", "cap_f") if key not in values]
+    if missing:
+        raise BenchError(f"node budget at {corner}: no {', '.join(missing)}")
     budget = {key: values[key] for key in ("balun", "buffer", "detector")}
 
     # Separate C1 from its plates: a = C1 + top, b = C1 + bottom, f = top + C1 bottom / (C1 + bottom)
@@ -198,22 +173,24 @@ def node_budget(corner, currents):
     return budget
 
 
-def resonance(corner, current):
+def resonance(env, corner, current):
     """Self-resonance of a lone unit at a tuning current, from the zero of its port reactance."""
-    vdd = CORNERS[corner]["vdd"]
-    lines = head(corner, f"* unit resonance {corner}")
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = preamble(env, f"* unit resonance {corner}")
     lines += [f"vdd vdd 0 {vdd}", "xunit ua ub ut vdd 0 inductor_unit", f"itu vdd ut dc {current:.4e}",
               "iua 0 ua dc 0 ac 0.5", "iub 0 ub dc 0 ac -0.5", ".control", "op", "ac dec 100 1G 40G",
               "let zi = imag(v(ua) - v(ub))", "meas ac fres when zi=0 fall=1", "echo \"fres = $&fres\""]
-    values = simulate(lines, f"resonance at {corner}")
+    values = simulate(env, lines, "resonance")
     if "fres" not in values:
-        raise RuntimeError(f"resonance at {corner}: no zero of the port reactance below 40 GHz")
+        raise BenchError(f"resonance at {corner}: no zero of the port reactance below 40 GHz")
     return values["fres"]
 
 
-def corner_row(corner):
+def corner_row(corner, folder, extracted):
+    """Calibration codes, weights, node budget and the network-alone figure of one corner in its own folder."""
+    env = corners.prepare(Path(folder) / corner, corner, extracted)
     print(f"corner_table: sweeping {corner}", flush=True)
-    table = sweep(corner)
+    table = sweep(env, corner)
     codes = table["codes"]
     points = {target: crossing(codes, table["net"], target) for target in (-90, -180, -270)}
     row = {"corner": corner, "code_90": points[-90], "code_180": points[-180], "code_270": points[-270],
@@ -232,21 +209,21 @@ def corner_row(corner):
         net_weights.append(None if code is None else 256 * (code - points[-90]) / (points[-270] - points[-90]))
     row["net_weights"] = net_weights
     print(f"corner_table: {corner} network alone and node budget", flush=True)
-    row["alone"] = network_alone(corner, state_codes(points[-90], points[-270], design.WEIGHTS))
-    row["nodes"] = node_budget(corner, itune)
-    row["resonance_270_ghz"] = resonance(corner, itune["m270"]) / 1e9
+    row["alone"] = network_alone(env, corner, state_codes(points[-90], points[-270], design.WEIGHTS))
+    row["nodes"] = node_budget(env, corner, itune)
+    row["resonance_270_ghz"] = resonance(env, corner, itune["m270"]) / 1e9
     return row
 
 
-def main(out, corners):
-    if USE_EXTRACTED:
-        if not EXTRACTED.exists():
-            raise SystemExit("corner_table: no extracted core; run signoff extract signoff/inductor_core.toml first")
-        print(f"corner_table: inductor core from {EXTRACTED.relative_to(ROOT)}", flush=True)
+def main(out, names, extracted):
+    if extracted:
+        if not corners.EXTRACTED.exists():
+            raise SystemExit("corner_table: no extracted core; run make extracted first")
+        print(f"corner_table: inductor core from {corners.EXTRACTED.relative_to(ROOT)}", flush=True)
     out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    with ProcessPoolExecutor(max_workers=len(corners)) as pool:
-        rows = list(pool.map(corner_row, corners))
+    folder = out.parent / out.stem
+    with ProcessPoolExecutor(max_workers=len(names)) as pool:
+        rows = list(pool.map(corner_row, names, [folder] * len(names), [extracted] * len(names)))
     (out.with_suffix(".json")).write_text(json.dumps(rows, indent=1, default=float))
     fields = ["corner", "code_90", "code_180", "code_270", "itune_90_ua", "itune_270_ua", "gain_min_db",
               "resonance_270_ghz", "weights", "net_weights", "alone", "nodes"]
@@ -263,7 +240,10 @@ def main(out, corners):
 
 if __name__ == "__main__":
     arguments = sys.argv[1:]
-    if "--extracted" in arguments:
-        arguments.remove("--extracted")
-        USE_EXTRACTED = True
-    main(arguments[0] if arguments else "build/tables/corner_table.csv", arguments[1:] or list(CORNERS))
+    extracted = "--extracted" in arguments
+    arguments = [argument for argument in arguments if argument != "--extracted"]
+    unknown = [name for name in arguments[1:] if name not in corners.CORNERS and name not in corners.CROSSINGS]
+    if unknown:
+        raise SystemExit(f"corner_table: unknown corner {', '.join(unknown)}")
+    main(arguments[0] if arguments else "build/tables/corner_table.csv", arguments[1:] or list(corners.CORNERS),
+         extracted)

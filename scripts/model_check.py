@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model check: the model's network against the transistor core at typical."""
 
-import os
 import sys
 import tempfile
 from pathlib import Path
@@ -10,9 +9,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from fenbeam import blocks, design, model  # noqa: E402
-from fenbeam.bench import SP_PORTS, core_deck, echoed, run, set_code  # noqa: E402
-from fenbeam.corners import CORNERS, header, kit_root, spiceinit  # noqa: E402
+from fenbeam import blocks, corners, design, model  # noqa: E402
+from fenbeam.bench import NETWORK, SP_PORTS, core_deck, echoed, run, set_code  # noqa: E402
 
 CORNER = "tt"
 CODES = [20, 40, 60, 90, 120, 150, 180, 210, 240]
@@ -20,20 +18,16 @@ LIMIT_DEG = 1.0
 
 
 def main():
-    vdd = CORNERS[CORNER]["vdd"]
+    vdd = corners.CORNERS[CORNER]["vdd"]
     with tempfile.TemporaryDirectory(prefix="model_check_") as scratch:
         folder = Path(scratch)
-        (folder / "header.spice").write_text(header(CORNER))
-        includes = [f".include {kit_root()}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
-        includes += [f".include {path}" for path in sorted((ROOT / "cells").glob("*.spice"))]
-        (folder / "cells.spice").write_text("\n".join(includes) + "\n")
-        spiceinit(folder)
-        os.environ["SPICE_USERINIT_DIR"] = str(folder)
-        env = {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice")}
+
+        # Take the schematic cells
+        env = corners.prepare(folder, CORNER, extracted=False)
 
         # Fit the model from its block simulations
         print(f"model_check: block simulations at {CORNER}, schematic cells", flush=True)
-        fitted = model.from_blocks(blocks.characterise(env, folder, vdd), CORNERS[CORNER]["temp"])
+        fitted = model.from_blocks(blocks.characterise(env, folder, vdd), corners.CORNERS[CORNER]["temp"])
 
         # Read the transistor network's phase at the same codes
         print("model_check: network phase of the transistor core", flush=True)
@@ -41,7 +35,7 @@ def main():
         for code in CODES:
             deck += set_code(code, 0, vdd)
             deck += [f"ac lin 1 {design.FREQUENCY} {design.FREQUENCY}",
-                     "let net = (v(xdut.xcore.out_p) - v(xdut.xcore.out_n)) / (v(xdut.xcore.in_p) - v(xdut.xcore.in_n))",
+                     f"let net = {NETWORK}",
                      "let netph = 180 / pi * ph(net)", f"echo \"net{code} = $&netph\"", "destroy all"]
         values = echoed(run(deck + [".endc"], folder, "network"))
     missing = [code for code in CODES if f"net{code}" not in values]

@@ -2,10 +2,8 @@
 """Model record of phase against drive at typical."""
 
 import argparse
-import hashlib
 import json
 import math
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -15,13 +13,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from fenbeam import blocks, design, measure, model  # noqa: E402
-from fenbeam.bench import (NETLISTS, BenchError, core_deck, echoed, guarded, preamble, read_table, run,  # noqa: E402
-                           set_code)
-from fenbeam.corners import CORNERS, header, kit_root, spiceinit  # noqa: E402
+from fenbeam import blocks, corners, design, measure, model  # noqa: E402
+from fenbeam.bench import BenchError, core_deck, echoed, guarded, preamble, read_table, run, set_code  # noqa: E402
+from model_records import characterise, reused  # noqa: E402
 
 CORNER = "tt"
-EXTRACTED = ROOT / "build/extracted/inductor_core.spice"
 FOLDER = ROOT / "build/drive" / CORNER
 RECORD = ROOT / "build/model/drive.json"
 POWERS_DBM = list(range(-35, -15))
@@ -36,6 +32,13 @@ BLOCK_FARAD = 100e-12
 LAW_STOP = 12e-9
 LAW_WINDOW = (8e-9, 11.99e-9)
 
+# Integration of the drive decks and of the whole-core check
+# Gear at 10 ps put the large-to-small admittance ratio 0.7 % and 0.2 deg, and the fitted loss ratio
+# 2.7 %, off a trapezoidal run at 2.5 ps. Trapezoidal at 10 ps stays within 0.2 % and 0.05 deg on the
+# ratio and 0.6 % on the loss ratio, at the same run time.
+METHOD = "trap"
+STEP = 10e-12
+
 # Drives, states and run length of the whole-core check, the run length as in the p1db bench
 # States 8 and 12 with invert 0 would repeat the codes of states 0 and 4, so the check takes states
 # 0, 2, 4 and 7, which reach from code_90 down to the lowest state code.
@@ -45,71 +48,15 @@ CORE_STOP = 12e-9
 CORE_WINDOW = (6e-9, 11.99e-9)
 
 
-def emf(power_dbm):
-    """Peak source EMF of an available input power into 50 ohm."""
-    return 2 * math.sqrt(2 * 1e-3 * 10 ** (power_dbm / 10) * design.SOURCE_OHM)
-
-
 def say(text):
     print(f"model_drive: {text}", flush=True)
 
 
-def cell_files():
-    """Cell netlists, with the extracted inductor core in place of its schematic when it exists."""
-    files = []
-    for path in sorted((ROOT / "cells").glob("*.spice")):
-        files.append(EXTRACTED if path.stem == "inductor_core" and EXTRACTED.exists() else path)
-    return files
-
-
-def fingerprint(*texts):
-    """Hash of the decks and of every netlist they include, so a result is reused only for the same circuit."""
-    digest = hashlib.sha256()
-    for path in cell_files() + [ROOT / path for path in NETLISTS]:
-        digest.update(path.read_bytes())
-    for text in texts:
-        digest.update(text.encode())
-    return digest.hexdigest()
-
-
-def reused(path, key):
-    """A saved result whose fingerprint matches, or None."""
-    if not path.exists():
-        return None
-    try:
-        saved = json.loads(path.read_text())
-    except json.JSONDecodeError:
-        return None
-    return saved if saved.get("fingerprint") == key else None
-
-
-def prepare():
-    """Header, cells and start-up file of the run folder; returns the deck environment."""
-    spec = CORNERS[CORNER]
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    (FOLDER / "header.spice").write_text(header(CORNER))
-    lines = [f".include {kit_root()}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
-    lines += [f".include {path}" for path in cell_files()]
-    (FOLDER / "cells.spice").write_text("\n".join(lines) + "\n")
-    spiceinit(FOLDER)
-    os.environ["SPICE_USERINIT_DIR"] = str(FOLDER)
-    return {"SIGNOFF_HEADER": str(FOLDER / "header.spice"), "SIGNOFF_NETLIST": str(FOLDER / "cells.spice"),
-            "SIGNOFF_DIR": str(FOLDER), "SIGNOFF_VDD": str(spec["vdd"]), "SIGNOFF_TEMP": str(spec["temp"])}
-
-
-def small_signal(env):
-    """Small-signal model of the corner from the block simulations, simulated again only when the circuit changed."""
-    spec = CORNERS[CORNER]
-    path = FOLDER / "model_blocks.json"
-    key = fingerprint("\n".join(blocks.tuning_deck(env, spec["vdd"])), "\n".join(blocks.ports_deck(env, spec["vdd"])))
-    if reused(path, key):
-        say(f"reading the block results in {path.relative_to(ROOT)}")
-    else:
-        say("block simulations of the small-signal model")
-        raw = blocks.characterise(env, FOLDER, spec["vdd"])
-        raw["fingerprint"] = key
-        blocks.save(raw, path)
-    return model.load(path, spec["temp"])
+def small_signal():
+    """Small-signal model of the corner from the block simulations of model_records."""
+    spec = corners.CORNERS[CORNER]
+    path = characterise(CORNER, spec["temp"], spec["vdd"])
+    return model.load(path, spec["temp"]), path
 
 
 # Drive decks of the units
@@ -128,10 +75,10 @@ def block_emfs(fitted, code):
             for name, gyrator in (("unit", fitted.unit), ("shunt", fitted.shunt))}
 
 
-def drive_deck(env, vdd, codes, emfs):
+def drive_deck(env, vdd, codes, emfs, method=METHOD, step=STEP):
     """The DAC, bias and core of tuning_deck with the bridging unit (a, b) and the shunt pair (m, n) driven
     by 2.4 GHz sources in antiphase through 50 ohm and a blocking capacitor, one transient per code and amplitude."""
-    deck = preamble(env, "* model drive: bridging unit and shunt pair at large signal")
+    deck = preamble(env, "* model drive: bridging unit and shunt pair at large signal", method=method)
     deck += [f"vdd vdd 0 {vdd}"] + [f"vc{bit} c{bit} 0 0" for bit in range(8)]
     deck += ["xdac c7 c6 c5 c4 c3 c2 c1 c0 itd vdd 0 nd dac", "vit itd it dc 0",
              "xbias vdd 0 nba nbb nd nbc nbd ns bias", "xsp ns ns 0 0 sg13_lv_nmos w=2u l=0.5u ng=1",
@@ -143,12 +90,12 @@ def drive_deck(env, vdd, codes, emfs):
     for code in codes:
         deck += blocks.code_lines(code, vdd)
         deck += ["op", "let itune = -i(vit)", f"echo \"itune_{code} = $&itune\"", "destroy all"]
-        for index in range(len(LAW_AMPLITUDES)):
+        for index in range(len(emfs[code]["unit"])):
             for name, ports in (("unit", "ab"), ("shunt", "mn")):
                 half = emfs[code][name][index] / 2
                 deck += [f"alter @vs{ports[0]}[sin] = [ 0 {half:.6g} {design.FREQUENCY} ]",
                          f"alter @vs{ports[1]}[sin] = [ 0 {-half:.6g} {design.FREQUENCY} ]"]
-            deck += [f"tran 10p {LAW_STOP} 0 10p",
+            deck += [f"tran {step:.3g} {LAW_STOP} 0 {step:.3g}",
                      f"wrdata drive_{code}_{index}.txt v(a) v(b) i(vsa) i(vsb) v(m) v(n) i(vsm) i(vsn)", "destroy all"]
     return deck + [".endc"]
 
@@ -158,9 +105,9 @@ def phasor(time_points, value):
     return amplitude * np.exp(1j * math.radians(phase))
 
 
-def read_drive(code, index):
+def read_drive(code, index, folder=FOLDER):
     """Peak voltage across each block and its differential admittance at the fundamental."""
-    time_points, columns = read_table(FOLDER / f"drive_{code}_{index}.txt", 8)
+    time_points, columns = read_table(Path(folder) / f"drive_{code}_{index}.txt", 8)
     v_a, v_b, i_a, i_b, v_m, v_n, i_m, i_n = (phasor(time_points, column) for column in columns)
 
     # Take the port currents out of the sources, which print the current into their positive node
@@ -172,14 +119,14 @@ def read_drive(code, index):
     return result
 
 
-def drive_law(env, fitted):
+def drive_law(env, fitted, blocks_path):
     """Drive law of the corner from the drive decks, simulated again only when the circuit changed."""
-    vdd = CORNERS[CORNER]["vdd"]
+    vdd = corners.CORNERS[CORNER]["vdd"]
     path = FOLDER / "drive_law.json"
     emfs = {code: block_emfs(fitted, code) for code in LAW_CODES}
     groups = [LAW_CODES[job::JOBS] for job in range(JOBS)]
     decks = [drive_deck(env, vdd, group, emfs) for group in groups]
-    key = fingerprint(*("\n".join(deck) for deck in decks), (FOLDER / "model_blocks.json").read_text())
+    key = corners.fingerprint(True, *("\n".join(deck) for deck in decks), Path(blocks_path).read_text())
     saved = reused(path, key)
     if saved:
         say(f"reading the drive law in {path.relative_to(ROOT)}")
@@ -240,15 +187,15 @@ def largest_spans(fitted, law, settings, power):
     """Largest peak voltage across a bridging unit and across the shunt pair over the settings and frequencies."""
     spans = np.zeros(2)
     for code, invert in settings:
-        voltage, _ = fitted.driven_voltages(code, invert, FREQUENCIES, emf(power), law)
+        voltage, _ = fitted.driven_voltages(code, invert, FREQUENCIES, design.source_emf(power), law)
         spans = np.maximum(spans, [np.max(np.abs(voltage[..., 0] - voltage[..., 4])),
                                    np.max(np.abs(voltage[..., 2] - voltage[..., 3]))])
-    return (emf(power) * spans).tolist()
+    return (design.source_emf(power) * spans).tolist()
 
 
 def record(fitted, law):
     """Calibrate at -25 dBm, hold the codes, and sweep the drive."""
-    home = fitted.at_drive(law, emf(design.DRIVE_DBM))
+    home = fitted.at_drive(law, design.source_emf(design.DRIVE_DBM))
     home.detector = model.Detector()
     code_90, code_270, cal_error = home.search()
     settings = home.state_codes(code_90, code_270)
@@ -270,11 +217,11 @@ def record(fitted, law):
     rows = []
     centre = FREQUENCIES.index(design.FREQUENCY)
     for power in POWERS_DBM:
-        driven = fitted.at_drive(law, emf(power))
+        driven = fitted.at_drive(law, design.source_emf(power))
         phase, gain = state_phases(driven, settings)
         move = measure.wrap_deg(phase - reference_phase)
         relative = measure.wrap_deg(move - move[0])
-        row = {"power_dbm": power, "emf": emf(power), "worst_change": driven.worst_change,
+        row = {"power_dbm": power, "emf": design.source_emf(power), "worst_change": driven.worst_change,
                "phase_rms": [measure.rms_phase_error(phase[:, k]) for k in range(len(FREQUENCIES))],
                "gain_rms": [measure.rms_gain_error(gain[:, k]) for k in range(len(FREQUENCIES))],
                "state_move": move.T.tolist(), "state_move_relative": relative.T.tolist(),
@@ -304,7 +251,7 @@ def record(fitted, law):
     for name, label in (("state_move", "of a state"), ("state_move_relative", "of a state relative to state 0")):
         say(f"largest phase move {label} from {POWERS_DBM[0]} to {POWERS_DBM[-1]} dBm against {design.DRIVE_DBM:.0f} "
             "dBm: " + ", ".join(f"{value:.3f} deg at {frequency} GHz" for frequency, value in summary[name].items()))
-    return {"corner": CORNER, "core": "extracted" if EXTRACTED.exists() else "schematic",
+    return {"corner": CORNER, "core": "extracted",
             "calibration_dbm": design.DRIVE_DBM, "code_90": code_90, "code_270": code_270, "cal_error": cal_error,
             "settings": settings, "frequencies": FREQUENCIES, "small_signal": small, "rows": rows,
             "largest_move": summary}
@@ -314,17 +261,18 @@ def record(fitted, law):
 def core_runs(env, settings):
     """Output phase and gain of the check states at each check drive, from the transistors.
 
-    The decks take the same cells as the model, so the extracted inductor core when it exists.
+    The decks take the same cells as the model, so the extracted inductor core.
     """
-    vdd = CORNERS[CORNER]["vdd"]
+    vdd = corners.CORNERS[CORNER]["vdd"]
     decks = []
     for power in CHECK_DBM:
-        source = [f"vrf src 0 dc 0 sin(0 {emf(power):.6g} {design.FREQUENCY})", "rsrc src rf_in 50",
+        source = [f"vrf src 0 dc 0 sin(0 {design.source_emf(power):.6g} {design.FREQUENCY})", "rsrc src rf_in 50",
                   "cblock rf_out load 100p", "rload load 0 50"]
-        deck = core_deck(env, f"* model drive check at {power} dBm", vdd, source)
+        deck = core_deck(env, f"* model drive check at {power} dBm", vdd, source, method=METHOD)
         for state in CHECK_STATES:
             deck += set_code(settings[state][0], 0, vdd)
-            deck += [f"tran 10p {CORE_STOP} 0 10p", f"wrdata core_{-power}_{state}.txt v(load)", "destroy all"]
+            deck += [f"tran {STEP:.3g} {CORE_STOP} 0 {STEP:.3g}", f"wrdata core_{-power}_{state}.txt v(load)",
+                     "destroy all"]
         decks.append(deck + [".endc"])
     say(f"whole-core transients: {len(CHECK_STATES)} states at {', '.join(str(p) for p in CHECK_DBM)} dBm")
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
@@ -336,14 +284,14 @@ def core_runs(env, settings):
             amplitude, phase = measure.fourier(time_points, out, design.FREQUENCY, *CORE_WINDOW)
             if amplitude <= 0:
                 raise BenchError(f"no output tone at {power} dBm in state {state}")
-            phases[row, column], gains[row, column] = phase, 20 * math.log10(amplitude / (emf(power) / 2))
+            phases[row, column], gains[row, column] = phase, 20 * math.log10(amplitude / (design.source_emf(power) / 2))
     return phases, gains
 
 
 def model_runs(fitted, law, settings):
     phases, gains = np.zeros((len(CHECK_DBM), len(CHECK_STATES))), np.zeros((len(CHECK_DBM), len(CHECK_STATES)))
     for row, power in enumerate(CHECK_DBM):
-        driven = fitted.at_drive(law, emf(power))
+        driven = fitted.at_drive(law, design.source_emf(power))
         s21 = driven.s21([settings[state][0] for state in CHECK_STATES], [0] * len(CHECK_STATES), [design.FREQUENCY])
         phases[row], gains[row] = np.degrees(np.angle(s21[:, 0])), 20 * np.log10(np.abs(s21[:, 0]))
     return phases, gains
@@ -382,11 +330,13 @@ def main():
                         help="also run whole-core transients at -35, -25 and -16 dBm and compare them with the model")
     arguments = parser.parse_args()
     start = time.time()
-    say(f"corner {CORNER}, inductor core from {EXTRACTED.relative_to(ROOT) if EXTRACTED.exists() else 'cells'}")
+    if not corners.EXTRACTED.exists():
+        raise BenchError("no extracted inductor core: run make extracted first")
+    say(f"corner {CORNER}, inductor core from {corners.EXTRACTED.relative_to(ROOT)}")
 
-    env = prepare()
-    fitted = small_signal(env)
-    law = drive_law(env, fitted)
+    fitted, blocks_path = small_signal()
+    env = corners.prepare(FOLDER, CORNER)
+    law = drive_law(env, fitted, blocks_path)
     print_law(law)
     result = record(fitted, law)
     if arguments.transistors:

@@ -7,7 +7,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+sys.path.insert(0, str(ROOT))
+from fenbeam.corners import CORNERS  # noqa: E402
 
 # Benches whose netlist holds the inductor core, which sign-off takes extracted from its layout
 CORE_BENCHES = {"shifter", "sparam", "power", "p1db", "noise"}
@@ -42,7 +43,7 @@ def main(values, style):
         worse = value > found.get(key, value) if upper.get(row["row"], True) else value < found.get(key, value)
         if key not in found or worse:
             found[key] = value
-    head = ["Row", "Limit", "tt", "ss_cold", "ss_hot", "ff_cold", "8 mismatch samples (worst)", "Netlist"]
+    head = ["Row", "Limit", *CORNERS, "8 mismatch samples (worst)", "Netlist"]
     if style == "rst":
         print(".. list-table::\n   :header-rows: 1\n")
         print("\n".join(f"   {'*' if k == 0 else ' '} - {name}" for k, name in enumerate(head)))
@@ -53,7 +54,7 @@ def main(values, style):
         bound = f"at most {spec['max']:g}" if "max" in spec else f"at least {spec['min']:g}"
         unit = spec.get("unit", "")
         cells = []
-        for where in CORNERS + ["mismatch"]:
+        for where in [*CORNERS, "mismatch"]:
             value = found.get((spec["name"], where))
             cells.append("" if value is None else f"{value:.3g}")
         if not any(cells):

@@ -47,6 +47,7 @@ foreach sigamp $sigs
     let pn = $phase + 180
     alter @vsp[sin] = [ $vc $sigamp 2.4g 0 0 $phase ]
     alter @vsn[sin] = [ $vc $sigamp 2.4g 0 0 $&pn ]
+    * Gear at 2 ps holds the detector_crossing figures within 0.001 deg and 0.1 % of trap at 2 ps.
     tran 2p 53.5n
     let dcd = v(xdet.dc_p) - v(xdet.dc_n)
     let pad = v(xdet.xcomp.gate_p) - v(xdet.xcomp.gate_n)

@@ -77,8 +77,10 @@ foreach case 1 2
     end
     alter vpha dc = $first
     alter vphb dc = $near
+    * Gear at 2 ps holds step_shift_deg within 0.001 deg and the latch shifts within 0.1 % of trap at 2 ps.
     tran 2p 79n
-    let vh = 0.5 * v(vdd)
+    * Take the threshold as a scalar, because a vector makes reference_wrong an unprinted list.
+    let vh = 0.5 * v(vdd)[0]
     let pad = v(xdet.xcomp.gate_p) - v(xdet.xcomp.gate_n)
     let dcd = v(xdet.dc_p) - v(xdet.dc_n)
     meas tran tcode when v(code)=vh rise=1

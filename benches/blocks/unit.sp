@@ -18,10 +18,11 @@ v2 c2 0 0
 v1 c1 0 0
 v0 c0 0 {vdd}
 * rshunt lets the operating point converge without the transient fallback
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=trap reltol=1e-4 rshunt=1e12
 .save @n.xdut.xap.xcore.xu1.xm1.nsg13_lv_nmos[ids] @n.xdut.xap.xcore.xu1.xm4.nsg13_lv_nmos[ids]
 + @n.xdut.xap.xcore.xu3.xm1.nsg13_lv_nmos[ids] @n.xdut.xap.xcore.xu3.xm4.nsg13_lv_nmos[ids]
-.tran 10p 20n 0 10p
+* Trap at 5 ps holds unit_current_ratio within 0.1 % of trap at 2.5 ps, where gear at 10 ps read 1.8 % low.
+.tran 5p 20n 0 5p
 .control
 run
 let worst = 0

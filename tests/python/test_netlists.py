@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -93,3 +94,25 @@ def test_table_reader_refuses_garbled_and_short_files(tmp_path):
 def test_echoed_values_ignore_other_lines():
     log = "bench started\nnet3 = -87.5\nphase = 1 2\nprobe = 0.91\n"
     assert bench.echoed(log) == {"net3": -87.5, "probe": 0.91}
+
+
+def fake_ngspice(folder, monkeypatch, script):
+    """Put a shell script named ngspice first on PATH."""
+    fake = folder / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\n" + script)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+
+
+def test_run_keeps_a_value_whole_when_a_warning_comes_between(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "printf 'gain = '\nprintf 'warning: slow\\n' >&2\nprintf '1.5\\n'\n")
+    log = bench.run(["* fake"], tmp_path, "fake")
+    assert bench.echoed(log) == {"gain": 1.5}
+    assert "warning: slow" in (tmp_path / "fake.log").read_text()
+
+
+def test_run_fails_on_an_error_line(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Error: no such vector'\n")
+    with pytest.raises(bench.BenchError):
+        bench.run(["* fake"], tmp_path, "fake")

@@ -101,8 +101,9 @@ Draw the inductor core into `build/gds/inductor_core.gds`:
 
     make layout
 
-Run the tests (the unit tests of the measurement code and the model, the logic testbench, the model
-check and `signoff run` on every configuration in `signoff/`):
+Run the tests (the unit tests of the measurement code, the model and the scripts, with a short run of
+the corner table's decks, the logic testbench, the model check and `signoff run` on every
+configuration in `signoff/`):
 
     make test
 
@@ -117,7 +118,8 @@ Other targets:
 | `make model-drive` | Model record of phase against drive from -35 to -16 dBm at tt, from a large-signal unit law fitted to transient block simulations (`--transistors` on the script adds a whole-core check) |
 | `make dac-reference` | The tuning DAC's reference and code-181 current at tt, nominal and over 8 fixed mismatch seeds |
 | `make plots` | The datasheet's curves from a sign-off run and the model records |
-| `make tables` | gm/ID tables and the corner table of calibration codes |
+| `make tables` | gm/ID tables and the corner table of calibration codes, S21 weights, node budget and the network alone, with the extracted core |
+| `make step-convergence` | Network phase of the analog core in transients at six maximum steps, gear and trapezoidal, against AC at the -90 and -270 degree codes at tt and ff_cold |
 
 ## Files
 
