@@ -203,7 +203,7 @@ tt. Every missed row is listed with its cause in the design notes.
      - Netlist
    * - function_tt
      - at most 6 deg
-     - 1.32
+     - 1.37
      -
      -
      -
@@ -211,34 +211,34 @@ tt. Every missed row is listed with its cause in the design notes.
      - extracted core, other blocks schematic
    * - function
      - at most 6 deg
-     - 1.32
-     - 15.8
-     - 16.4
-     - 1.32
+     - 1.37
+     - 15.3
+     - 13.9
+     - 3.07
      -
      - extracted core, other blocks schematic
    * - phase_rms
      - at most 6 deg
-     - 9.6
+     - 6.42
      - 16.3
-     - 18.9
-     - 8.63
+     - 15.8
+     - 6.05
      -
      - extracted core, other blocks schematic
    * - gain_rms
      - at most 1.5 dB
-     - 0.436
+     - 0.502
      - 0.36
-     - 0.789
-     - 1.09
+     - 0.791
+     - 1.23
      -
      - extracted core, other blocks schematic
    * - s21_min
      - at least -3 dB
-     - -1.57
+     - -1.77
      - -8.53
      - -7.41
-     - -0.421
+     - -0.72
      -
      - extracted core, other blocks schematic
    * - s11_max
@@ -267,18 +267,18 @@ tt. Every missed row is listed with its cause in the design notes.
      - extracted core, other blocks schematic
    * - cal_m90
      - at most 6 deg
-     - 3.43
+     - 0.172
      - 41.2
      - 29.5
-     - 3.06
+     - 0.412
      -
      - extracted core, other blocks schematic
    * - cal_m270
      - at most 6 deg
-     - 3.49
+     - 0.753
      - 0.104
-     - 5.84
-     - 3.11
+     - 2.32
+     - 1.03
      -
      - extracted core, other blocks schematic
    * - cal_time_mismatch
@@ -303,7 +303,7 @@ tt. Every missed row is listed with its cause in the design notes.
      -
      -
      -
-     - 16
+     - 12.4
      - extracted core, other blocks schematic
    * - power
      - at most 24 mW
@@ -331,10 +331,10 @@ tt. Every missed row is listed with its cause in the design notes.
      - extracted core, other blocks schematic
    * - model_agreement
      - at most 1.5 deg
-     - 0.17
+     - 0.174
      - 0.0996
-     - 0.177
-     - 0.19
+     - 1.1
+     - 0.142
      -
      - model against the extracted core
    * - inductor_stability
@@ -404,18 +404,18 @@ tt. Every missed row is listed with its cause in the design notes.
 
 The slow corners do not calibrate. At ss_cold and ss_hot the network never reaches -90 degrees
 within the DAC's range, so the -90 degree search ends on code 255 with cal_error asserted, and
-function, phase_rms, s21_min and cal_m90 miss there. At tt and ff_cold phase_rms misses because the
-network alone with ideal codes is near 6 degrees and the detector's crossing lies about 3 degrees
-past -90 and -270 degrees. Under mismatch the detector's untrimmed offset moves both calibration
-codes.
+function, phase_rms, s21_min and cal_m90 miss there. At tt and ff_cold both calibration points lie
+within the DAC's code step of their targets (0.17 and 0.75 degree at tt, 0.41 and 1.03 at ff_cold),
+and phase_rms misses (6.42 and 6.05 degrees) because the network alone with ideal codes is near 6
+degrees. Under mismatch the detector's untrimmed offset moves both calibration codes.
 
 Model
 -----
 
 ``fenbeam/model.py`` is fitted in every shifter run from block simulations at the same corner and
-predicts the calibrated RMS phase error within 0.2 degree of the transistors at every corner (rows
-model_agreement above). Under mismatch it does not follow the comparator's own offset and is off by
-up to 8.4 degrees. ``make model-records`` gives the records below. Each corner is calibrated at its
+predicts the calibrated RMS phase error within 0.18 degree of the transistors at tt, ss_cold and
+ff_cold and within 1.10 degrees at ss_hot (rows model_agreement above). Under mismatch it does not
+follow the comparator's own offset, so the shifter bench fits it at the corners only. ``make model-records`` gives the records below. Each corner is calibrated at its
 own temperature and supply with the detector law of its shifter run, and the codes are then held.
 
 .. figure:: rms_error_model.png
@@ -431,24 +431,24 @@ own temperature and supply with the detector law of its shifter run, and the cod
      - 27 C, 1.08 / 1.2 / 1.32 V
      - 105 C, 1.08 / 1.2 / 1.32 V
    * - tt
-     - 20.0 / 7.6 / 20.4
-     - 14.1 / 9.4 / 26.9
-     - 7.2 / 17.3 / 32.1
+     - 21.5 / 10.5 / 17.1
+     - 16.2 / 6.2 / 23.9
+     - 9.6 / 14.3 / 29.3
    * - ss_cold
-     - 16.2 / 31.4 / 47.4
+     - 16.2 / 31.4 / 47.5
      - 22.5 / 38.0 / 52.1
      - 31.0 / 44.2 / 55.9
    * - ss_hot
-     - 12.2 / 15.2 / 33.9
-     - 10.5 / 22.9 / 39.6
-     - 17.2 / 30.5 / 44.3
+     - 12.7 / 12.1 / 31.2
+     - 9.9 / 20.0 / 37.1
+     - 14.7 / 27.9 / 42.0
    * - ff_cold
-     - 24.3 / 16.0 / 8.4
-     - 20.2 / 9.9 / 14.9
-     - 14.3 / 6.8 / 20.8
+     - 24.8 / 18.4 / 5.9
+     - 21.2 / 12.6 / 11.0
+     - 15.8 / 6.6 / 17.2
 
-The codes do not hold over supply. A change of 0.12 V moves the error by 10 to 17 degrees, and a
-change of temperature alone by up to 10 degrees, so calibrate again after the supply or the
+The codes do not hold over supply. A change of 0.12 V moves the error by 10 to 18 degrees, and a
+change of temperature alone by up to 11 degrees, so calibrate again after the supply or the
 temperature has moved. Calibrated again at each condition with an ideal detector (the detector law
 of a shifter run holds only at its own condition), the error stays close to its value at the
 corner's own condition:
@@ -461,7 +461,7 @@ corner's own condition:
      - 27 C, 1.08 / 1.2 / 1.32 V
      - 105 C, 1.08 / 1.2 / 1.32 V
    * - tt
-     - 7.2 / 6.8 / 5.2
+     - 7.3 / 6.8 / 5.2
      - 7.2 / 6.2 / 6.7
      - 8.2 / 6.1 / 6.1
    * - ff, best-case passives

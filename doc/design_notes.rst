@@ -207,6 +207,13 @@ ff_cold with the extracted core. The schematic core gives weights 1 to 2 lower (
 ``--extracted``), with code_90 at 138.4 and 77.9 at tt and ff_cold, because the drawn core's wiring
 adds about 9 fF to each internal node and raises the current that every code needs.
 
+The weights come from AC S-parameters, so the converged calibration transient left them as they
+were: the whole circuit's codes moved to the corner table's (173 and 35 at tt against 172.6 and 34.4,
+96 and 18 at ff_cold against 95.4 and 17.5), and the pins stay. Each corner's own S21 weights are
+in the table above, the best set for that corner alone. Pins that minimise the worst corner over all
+four corners cannot be chosen while ss_cold and ss_hot never reach -90 degrees; with tt and ff_cold
+alone the pins cost 5.91 and 5.98 degrees in the network alone (see Network alone).
+
 The -90 window's lower bound is code 86. It sits 11 codes above the highest code_180 (74.6 at tt)
 and 9 below the lowest code_90 (95.4 at ff_cold), so both margins exceed 5 codes at the corners that
 reach -90 degrees. The -270 window is 26/256 to 90/256 of code_90 (code_270/code_90 is 0.20 at tt and
@@ -339,20 +346,20 @@ converged transient step:
      - corner table, extracted
    * - Calibration points (network phase at the found codes less -90 and -270 degrees)
      - 0.17 and 0.75
-     - @@FF_M90@@ and @@FF_M270@@
-     - shifter cal_m90 and cal_m270 of the sign-off run
+     - 0.41 and 1.03
+     - shifter cal_m90 and cal_m270, clean-clone CI run of dfa1c14
    * - Crossing error beyond the code step
      - 0 and 0
-     - @@FF_CROSS90@@ and @@FF_CROSS270@@
-     - shifter log of the sign-off run
+     - 0 and 0
+     - shifter log, same run
    * - Drift within a state's last 12 ns
      - 0.23
      - 0.35
-     - shifter state transients of the sign-off run
+     - shifter state transients, same run
    * - Whole circuit, phase_rms
      - 6.42
-     - @@FF_PHASE_RMS@@
-     - sign-off run
+     - 6.05
+     - same run
 
 The network alone is already near 6 degrees, so it sets phase_rms. The calibration points are now
 held by the code step: at tt the -90 degree point lands within 0.4 degree per code and the -270
@@ -367,9 +374,10 @@ the network's floor (design review G10). The three attempts on phase_rms:
    extracted core: function fell to 1.35 degrees at tt.
 3. Detector crossing: a preamplifier ahead of the comparator and output resets brought the block
    deck's crossing to 0.1 degree at tt. With the transient converged, the whole circuit's crossing
-   lies within the code step at tt.
+   lies within the code step at tt and at ff_cold.
 
-The row stays open with 6.42 degrees at tt. What is left needs the network's node capacitance and
+The row stays open with 6.42 degrees at tt and 6.05 at ff_cold (16.3 and 15.8 at ss_cold and ss_hot,
+where calibration ends on the window bound). What is left needs the network's node capacitance and
 R0 C1 moved as the revised plan sets out (design review G7).
 
 Power
@@ -433,8 +441,11 @@ The law fitted from the 20 ps gear transient before put them 3.3 and 2.8 degrees
 181 and 37 and 9.4 degrees; that was the transient's integration error, which the law had absorbed
 (design review G10).
 
-In a full ``signoff run signoff/phase_shifter.toml`` of the working tree at the converged step
-(@@RUN_NAME@@) the model found the logic's codes at every corner:
+In the clean-clone CI run of dfa1c14 (the converged step) the model found the logic's codes at
+every corner but one. At ss_hot it stopped the -270 degree search one code lower, where the crossing
+lies 1.5 degrees beyond the code step in the transistors and the detector's law is taken 1.06 degrees
+from -270 degrees, and its phase_rms is 1.10 degrees below the transistors'. That is within the
+specification's 1.5 degrees but leaves little margin:
 
 .. list-table:: Model against the transistors (shifter bench, extracted core)
    :header-rows: 1
@@ -445,7 +456,30 @@ In a full ``signoff run signoff/phase_shifter.toml`` of the working tree at the 
      - phase_rms (degree)
      - Model (degree)
      - Agreement (degree)
-@@MODEL_ROWS@@
+   * - tt
+     - 173 / 35
+     - 173 / 35
+     - 6.42
+     - 6.24
+     - 0.17
+   * - ss_cold
+     - 255 (cal_error) / 88
+     - 255 (cal_error) / 88
+     - 16.29
+     - 16.19
+     - 0.10
+   * - ss_hot
+     - 255 (cal_error) / 68
+     - 255 (cal_error) / 67
+     - 15.77
+     - 14.67
+     - 1.10
+   * - ff_cold
+     - 96 / 18
+     - 96 / 18
+     - 6.05
+     - 5.91
+     - 0.14
 
 Under mismatch the agreement was poor. Over the eight samples of the corner closure's run (20 ps gear
 transient, model fitted in every sample) it ranged from 0.19 to 8.4 degrees, and the model's codes
@@ -460,16 +494,19 @@ Model records
 
 ``make model-records`` (``scripts/model_records.py``) simulates the blocks at each process for
 every pair of -40, 27 and 105 C with 1.08, 1.2 and 1.32 V (27 sets with the extracted core),
-calibrates each corner at its own condition with the detector law of its shifter run in the sign-off
-run above, and holds the codes. At each corner's own condition it gives back the bench's model
-figure (9.43 degrees at tt, 16.19 at ss_cold), which checks the records against the bench.
+calibrates each corner at its own condition with the detector law of its shifter run, and holds
+the codes. The record below was made with the laws of the clean-clone CI run of dfa1c14 (converged
+step); the script takes a law only from a run whose cells, netlists and layout script match the
+present ones. At each corner's own condition it gives back the bench's model figure (6.24 degrees at
+tt, 16.19 at ss_cold, 5.91 at ff_cold), which checks the records against the bench.
 
-Against frequency (``doc/rms_error_model.png``) the phase error at tt and ff_cold is smallest near
-2.5 GHz (under 1.5 degrees) and largest at 2.3 GHz, where the rows are judged; from 2.2 to 2.6 GHz it
-stays below 15 degrees at tt. The gain error rises toward 2.6 GHz, to 1.2 dB at ff_cold.
+Against frequency (``doc/rms_error_model.png``) the phase error at tt is smallest near 2.43 GHz (1.4
+degrees) and largest at 2.3 GHz (6.24), and at ff_cold smallest near 2.38 GHz (2.0) and largest at
+2.5 GHz (5.91). From 2.2 to 2.6 GHz it stays below 12 degrees at tt. The gain error rises toward 2.6
+GHz, to 1.3 dB at ff_cold.
 
 With the codes held, the error does not survive a change of supply or temperature: from tt's own
-9.4 degrees it goes to 14.1 and 26.9 degrees at 1.08 and 1.32 V, and to 7.6 and 17.3 degrees at
+6.2 degrees it goes to 16.2 and 23.9 degrees at 1.08 and 1.32 V, and to 10.5 and 14.3 degrees at
 -40 and 105 C at 1.2 V. The datasheet gives the whole table and asks for a new calibration after
 such a change. The units' inductance follows the supply through the DAC's output compliance and the
 units' common-mode levels.
@@ -831,6 +868,121 @@ The limiter and filter-step decks need none: the limiter's recorded figure is it
 from AC, and the filter-step deck carries no tone. The detector decks at ff_cold other than
 ``detector.sp`` were not run at a second step.
 
+Baseline at the converged step
+------------------------------
+
+The clean-clone CI run of dfa1c14 is the first whole sign-off with the calibration transient at
+trapezoidal 7 ps. Its calibration points at the corners, and how far each crossing lies beyond the
+code step (the network phase one code below the found code, taken against the target with the code
+step removed; 0 where the crossing lies between the two codes):
+
+.. list-table:: Calibration points at the corners (shifter bench, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - code_90 / code_270
+     - cal_m90 / cal_m270 (degree)
+     - Beyond the code step at -90 / -270 (degree)
+     - Degrees per code at -90 / -270
+   * - tt
+     - 173 / 35
+     - 0.17 / 0.75
+     - 0 / 0
+     - 0.42 / 1.30
+   * - ss_cold
+     - 255 (cal_error) / 88
+     - 41.2 / 0.10
+     - on the window bound / 0
+     - 0.40 / 0.66
+   * - ss_hot
+     - 255 (cal_error) / 68
+     - 29.5 / 2.32
+     - on the window bound / 1.48
+     - 0.32 / 0.84
+   * - ff_cold
+     - 96 / 18
+     - 0.41 / 1.03
+     - 0 / 0
+     - 0.68 / 1.95
+
+At tt and ff_cold both points are set by the code step, and at ff_cold one code at -270 degrees is
+1.95 degrees (design review G8). At ss_hot the -270 degree crossing lies 1.48 degrees past its
+target beyond the code step, the one whole-circuit crossing error left at the corners.
+
+Over the 8 fixed-seed samples at tt (same run) cal_time held at 478.4 ns. The sample table:
+
+.. list-table:: Shifter bench over the 8 fixed-seed samples at tt, converged step
+   :header-rows: 1
+
+   * - Sample
+     - code_90
+     - code_270
+     - cal_m90 (degree)
+     - cal_m270 (degree)
+     - Beyond the code step at -90 (degree)
+     - Beyond the code step at -270 (degree)
+   * - 1
+     - 160
+     - 31
+     - 2.24
+     - 3.50
+     - +1.69
+     - +1.99
+   * - 2
+     - 172
+     - 46
+     - 7.88
+     - 12.40
+     - -7.88
+     - +11.20
+   * - 3
+     - 242
+     - 35
+     - 5.15
+     - 7.66
+     - +4.81
+     - -7.66
+   * - 4
+     - 177
+     - 34
+     - 3.81
+     - 0.04
+     - +3.36
+     - -0.04
+   * - 5
+     - 255 (cal_error)
+     - 25
+     - 20.17
+     - 10.84
+     - (bound)
+     - -10.84
+   * - 6
+     - 219
+     - 33
+     - 3.18
+     - 7.75
+     - +2.78
+     - -7.75
+   * - 7
+     - 141
+     - 31
+     - 5.33
+     - 4.33
+     - -5.33
+     - +2.78
+   * - 8
+     - 166
+     - 37
+     - 3.04
+     - 1.82
+     - -3.04
+     - +0.78
+
+cal_m90 misses in samples 2 and 5 and cal_m270 in samples 2, 3, 5 and 6. Sample 5 still ends the -90
+degree search on code 255. The errors beyond the code step reach 7.9 degrees at -90 and 11.2 at -270,
+more than the detector block deck's 4.0 degrees one sigma, so the detector's offset under mismatch
+is still the cause, and the 3.4 degrees of systematic error that the earlier runs carried are gone.
+
 Whole-circuit bench
 -------------------
 
@@ -867,13 +1019,58 @@ log.
 Every deck places the analog core first under the same hierarchy, so a mismatch seed reaches the
 same devices in all of them. The bench prints the DC level of the DAC's replica bias node from each
 deck and fails when they differ by more than 1 mV; that node lies outside the drawn core, so its
-name survives extraction. In the tt run of the sign-off run it read 0.561502 V in every deck.
+name survives extraction. In the tt run of the clean-clone CI run of dfa1c14 it read 0.561501 V in the calibration transient
+and 0.561502 V in the others.
 
-@@BENCH_TIMES@@
+.. list-table:: Run time of the shifter bench per corner (processor seconds, clean-clone CI run of dfa1c14)
+   :header-rows: 1
+
+   * - Corner
+     - Calibration transient
+     - Replay
+     - State transients
+     - Small-signal deck
+     - Phase model blocks
+     - Total
+   * - tt
+     - 1069
+     - 118
+     - 606
+     - 33
+     - 38
+     - 1864
+   * - ss_cold
+     - 1045
+     - 118
+     - 622
+     - 37
+     - 329
+     - 2151
+   * - ss_hot
+     - 1031
+     - 112
+     - 594
+     - 29
+     - 287
+     - 2053
+   * - ff_cold
+     - 1031
+     - 117
+     - 606
+     - 36
+     - 293
+     - 2083
+
+A mismatch sample took 900 to 942 processor seconds (calibration transient and the small-signal deck
+at four settings). Each ngspice run used one core, so wall time was within 2 percent of these figures.
+The whole ``.ci/run`` took 52.7 minutes on 8 cores in that run, of which the phase shifter's sign-off
+took 51.5. The phase model's block simulations take about 290 seconds at the corners other than tt,
+against 38 at tt; the cause was not looked into.
 
 The ``sparam`` bench solves 512 operating points and two S-parameter sweeps; its ss_cold run took 28
 minutes in a full sign-off run of the corner closure and did not finish within 30 minutes in a first
-run of ``.ci/run``, so it is given 45.
+run of ``.ci/run``, so it is given 45. In the clean-clone CI run of dfa1c14 it took 1214 to 1617
+processor seconds (ss_cold the longest).
 
 Unit stability
 --------------

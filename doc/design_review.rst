@@ -433,8 +433,9 @@ detector, the buffer and the network's margin follow (G5 to G7), and their parts
        The shifter bench calibrates with trapezoidal integration at 7 ps (within 0.17 degree of AC
        at both calibration codes at tt and ff_cold) and measures each state in a short transient at
        the same step, at the code and balun state that the logic gives for it.
-     - ``make step-convergence`` (table in the design notes). Sign-off run: cal_m90 and cal_m270
-       0.17 and 0.75 degrees at tt, with no crossing error beyond the code step.
+     - ``make step-convergence`` (table in the design notes). Clean-clone CI run of dfa1c14:
+       cal_m90 and cal_m270 0.17 and 0.75 degrees at tt and 0.41 and 1.03 at ff_cold, with no
+       crossing error beyond the code step at either corner.
 
 Review of per-decision chopping (not built)
 -------------------------------------------

@@ -19,7 +19,7 @@ those two codes. There are no coils.
 ## Results
 
 The figures below come from one whole `signoff run signoff/phase_shifter.toml`, run by `.ci/run` on a
-clean clone with 8 cores (50 minutes, on commit 1ef0a3b). The inductor core is drawn and every bench that holds
+clean clone with 8 cores (52.7 minutes, on commit dfa1c14). The inductor core is drawn and every bench that holds
 it (shifter, sparam, power, p1db, noise) takes it extracted with its wiring capacitance; the other
 blocks are schematics with estimated wire loads, and the stability bench judges the lone unit's
 schematic. The logic's rows come from its RTL testbench and from the routed layout of the OpenROAD
@@ -31,23 +31,23 @@ and the model's records.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | 8 mismatch samples (worst) | Netlist |
 |---|---|---|---|---|---|---|---|
-| function_tt | at most 6 deg | 1.32 |  |  |  |  | extracted core, other blocks schematic |
-| function | at most 6 deg | 1.32 | 15.8 | 16.4 | 1.32 |  | extracted core, other blocks schematic |
-| phase_rms | at most 6 deg | 9.6 | 16.3 | 18.9 | 8.63 |  | extracted core, other blocks schematic |
-| gain_rms | at most 1.5 dB | 0.436 | 0.36 | 0.789 | 1.09 |  | extracted core, other blocks schematic |
-| s21_min | at least -3 dB | -1.57 | -8.53 | -7.41 | -0.421 |  | extracted core, other blocks schematic |
+| function_tt | at most 6 deg | 1.37 |  |  |  |  | extracted core, other blocks schematic |
+| function | at most 6 deg | 1.37 | 15.3 | 13.9 | 3.07 |  | extracted core, other blocks schematic |
+| phase_rms | at most 6 deg | 6.42 | 16.3 | 15.8 | 6.05 |  | extracted core, other blocks schematic |
+| gain_rms | at most 1.5 dB | 0.502 | 0.36 | 0.791 | 1.23 |  | extracted core, other blocks schematic |
+| s21_min | at least -3 dB | -1.77 | -8.53 | -7.41 | -0.72 |  | extracted core, other blocks schematic |
 | s11_max | at most -8 dB | -12 | -11.3 | -11.6 | -12 |  | extracted core, other blocks schematic |
 | mu_min | at least 1 | 1.15 | 1.19 | 1.19 | 1.11 |  | extracted core, other blocks schematic |
 | cal_time | at most 500 ns | 478 | 479 | 480 | 477 |  | extracted core, other blocks schematic |
-| cal_m90 | at most 6 deg | 3.43 | 41.2 | 29.5 | 3.06 |  | extracted core, other blocks schematic |
-| cal_m270 | at most 6 deg | 3.49 | 0.104 | 5.84 | 3.11 |  | extracted core, other blocks schematic |
+| cal_m90 | at most 6 deg | 0.172 | 41.2 | 29.5 | 0.412 |  | extracted core, other blocks schematic |
+| cal_m270 | at most 6 deg | 0.753 | 0.104 | 2.32 | 1.03 |  | extracted core, other blocks schematic |
 | cal_time_mismatch | at most 500 ns |  |  |  |  | 478 | extracted core, other blocks schematic |
 | cal_m90_mismatch | at most 6 deg |  |  |  |  | 20.2 | extracted core, other blocks schematic |
-| cal_m270_mismatch | at most 6 deg |  |  |  |  | 16 | extracted core, other blocks schematic |
+| cal_m270_mismatch | at most 6 deg |  |  |  |  | 12.4 | extracted core, other blocks schematic |
 | power | at most 24 mW | 23.4 |  |  |  |  | extracted core, other blocks schematic |
 | p1db (stretch) | at least -16 dBm | -13.1 |  |  |  |  | extracted core, other blocks schematic |
 | noise_figure (stretch) | at most 16 dB | 25.7 |  |  |  |  | extracted core, other blocks schematic |
-| model_agreement | at most 1.5 deg | 0.17 | 0.0996 | 0.177 | 0.19 |  | model against the extracted core |
+| model_agreement | at most 1.5 deg | 0.174 | 0.0996 | 1.1 | 0.142 |  | model against the extracted core |
 | inductor_stability | at least 1 | 1.01 | 1.01 | 1.01 | 1.02 |  | schematic |
 | buffer_stability | at least 1 | 1.15 | 1.19 | 1.19 | 1.11 |  | schematic |
 | bias_startup | at most 1000 ns | 54.5 | 250 | 60.5 | 44.5 |  | schematic |
@@ -70,12 +70,14 @@ four units as two mirrored pairs around the tuning mirror, whose five devices ar
 common-centroid array with a dummy at each end.
 
 The slow corners do not calibrate: the network never reaches -90 degrees within the DAC's range
-there, so function, s21_min and cal_m90 miss at ss_cold and ss_hot. phase_rms misses at every corner,
-because the network alone with ideal codes is already at 5.9 degrees at tt and the detector's crossing
-adds about 3.4 degrees. The detector stores its own offset in a muted trial ahead of each search,
-which brings the untrimmed error of the detector's block deck from 17.7 to 4.0 degrees one sigma, but
-the whole circuit under mismatch still misses both calibration points in several samples, so the
-mismatch rows of cal_m90 and cal_m270 miss. The design notes give the
+there, so function, s21_min and cal_m90 miss at ss_cold and ss_hot. phase_rms misses at every corner
+(6.42 degrees at tt, 6.05 at ff_cold), because the network alone with ideal codes is already at 5.9
+degrees at tt. The calibration transient runs at a step whose own phase error was measured below 0.2
+degree (`make step-convergence`), and at tt and ff_cold both calibration points now land within the
+DAC's code step. The detector stores its own offset in a muted trial ahead of each search, which
+brings the untrimmed error of the detector's block deck from 17.7 to 4.0 degrees one sigma, but the
+whole circuit under mismatch still misses cal_m90 in two of eight samples and cal_m270 in four, so
+both mismatch rows miss. The design notes give the
 corner table, the node budget, the power split and the attempts behind each open row, and the design
 review lists each case with the run that shows it.
 
