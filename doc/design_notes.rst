@@ -107,6 +107,113 @@ a rising port lowers x and y through the forward pair's tail capacitance, which 
 current and lets the port rise further. Only the port loop opposes this, so a loop with too little
 phase at its crossover shows a negative port conductance.
 
+Bias reference
+--------------
+
+Each of the five main outputs of the bias cell (balun, buffer, detector LO and RF paths, spare) is
+the sum of one unit of a constant-gm core and four units of a gate-source voltage over a resistor:
+
+    I_out = I_P + 2 V_GS6(I_P) / R2,   with   I_P = 1 / (2 mu_n Cox (W/L)_1 R1^2)
+
+The core (XM1 to XM4, a device ratio K of 4, R1) holds gm1 R1 = 2 (1 - 1/sqrt(K)) = 1. Its current
+I_P therefore follows 1/mu and falls with R1 squared, so it rises with temperature. XM6 carries a
+copy of I_P at low density, and a loop (XM5 to XM9) holds R2 at its gate-source voltage. That
+current falls with temperature and rises with the slow corner's threshold. At tt an output is
+10.7 uA of I_P and 39 uA of the R2 current.
+
+A constant-gm core alone cannot hold the consumers. The first core kept its own gm1 R1 within 10
+percent at every corner (``benches/blocks/bias.sp``), so its 40 percent drop at ss_cold was the
+relation itself: mobility at -40 C and worst-case rppd both lower the current. The balun, the
+buffer and the limiters use 0.13 um devices, whose gm per current moves little with temperature.
+Fed from an ideal source, the balun needs 40 uA at ss_cold and 57 uA at ss_hot for its tt gain,
+and the buffer 50 uA at ss_cold, while at ss_hot it tops out at 1.07 near 70 uA (development sweep
+of both decks against the current).
+
+.. list-table:: Balun output current (uA) and its ratio to tt (``benches/blocks/bias.sp``, consumers as loads)
+   :header-rows: 1
+
+   * - Core
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - ss_cold_bcs
+   * - Constant gm alone
+     - 48.8
+     - 29.4 (0.60)
+     - 51.8 (1.06)
+     - 47.8 (0.98)
+     - 73.4 (1.50)
+     - 39.0 (0.80)
+   * - Constant gm and V_GS over R2
+     - 49.1
+     - 45.7 (0.93)
+     - 47.2 (0.96)
+     - 51.9 (1.06)
+     - 53.6 (1.09)
+     - 58.1 (1.19)
+
+The other outputs follow within 2 percent of these ratios, except the buffer's, which is 0.91 at
+ss_cold because its input sits at 0.86 V there. No current referenced to rppd can stay within 10
+percent of tt at both ss_cold and ss_cold_bcs. The two corners differ only in rppd (286 and 234 ohm
+per square, a ratio of 1.22), which is exactly the width of a window from 0.9 to 1.1.
+
+.. list-table:: Balun and buffer with each core (``balun.sp`` and ``buffer.sp``)
+   :header-rows: 1
+
+   * - Figure, constant gm alone / with R2
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Balun differential gain
+     - 1.19 / 1.19
+     - 0.98 / 1.27
+     - 1.15 / 1.10
+     - 1.20 / 1.25
+   * - Balun S11 (dB)
+     - -12.2 / -12.3
+     - -11.5 / -12.0
+     - -11.9 / -11.8
+     - -12.2 / -12.2
+   * - Buffer voltage gain
+     - 1.23 / 1.22
+     - 0.58 / 1.05
+     - 0.84 / 0.77
+     - 1.53 / 1.68
+
+The R2 loop has 34 to 43 dB of gain and at least 54 degrees of phase margin at every corner and
+crossing (loop broken at the gate of XM7 in a development copy of the cell). Its second pole is
+the gate node of every output, so Rz in series with Cc puts a zero near it. After a 10 percent supply
+step the outputs settle within 20 ns, with one overshoot and no ringing. The outputs move by 2.5 to 2.9 percent for 10 percent
+more supply at tt and the slow corners, and by 6.8 percent at ff_cold (1.32 to 1.45 V).
+
+The start-up device XMs conducts while pb - nb exceeds its threshold. Its gate-source voltage is
+0.51 V near zero current at ss_cold and 1.08 V, and 0.39 V once the core runs at ff_cold and 1.32
+V, a smaller step than the threshold moves between those corners. It is therefore kept at minimum
+size, because a longer device has a lower threshold in this kit. Once the core runs it still
+carries 29 nA at ff_cold (0.3 percent of I_P) and below 0.03 nA elsewhere. A start-up that carries
+nothing at every corner needs a sense that does not depend on the supply, such as a latch set at
+power-up and cleared by the core's current. On the start-up bench's 1 us ramp the cell settles
+401.5 ns after the ramp at ss_cold (250.5 ns with the first core) and within 61 ns at tt, ss_hot
+and ff_cold. ``benches/blocks/bias_startup.sp`` ramps the supply over 100 us, and the outputs reach
+90 percent of their final current at 0.80 to 0.89 V at every corner and crossing.
+
+What the cell leaves to its consumers:
+
+* The buffer's gm at ss_hot and ff_hot is 11 percent below tt, and its gain at ss_hot falls to
+  0.77. More current there would not help much, because the buffer's own XM3 and XM4 have 89 mV
+  of saturation margin at ss_hot, and its ibias input at 0.81 to 0.86 V leaves the bias output
+  devices 107 mV at ss_hot.
+* The balun's gm is 11 percent above tt at ss_cold. Its XMcs then has 98 mV of saturation margin
+  there (193 mV with the first core), and 92 mV at ss_hot (66 mV before). At ff_hot its
+  common-gate device is now 48 mV in saturation, where it was 38 mV in triode.
+* The detector's slope at 6 mV of signal rises from 0.49 to 1.98 mV per degree at ss_cold and
+  falls from 0.93 to 0.75 at ss_hot, with no wrong decision at either corner (``detector.sp``).
+  Its latch-gate slope moves from 2.2 to 11.2 mV per degree at ss_cold and from 3.7 to 2.9 at
+  ss_hot, so the LO and RF outputs would rather follow a constant gm at the hot corners.
+
 gm/ID tables
 ------------
 
@@ -1482,7 +1589,10 @@ Block decks across the corners
 The table gives the shortest deck of each block at the two slow corners and at three crossings
 that no row covers (a blank cell was not run): ff at 105 C and 1.08 V (``ff_hot``), ss transistors with
 best-case passives at -40 C and 1.08 V (``ss_cold_bcs``) and ff transistors with worst-case passives
-at -40 C and 1.32 V (``ff_cold_wcs``). The crossings are corners of ``scripts/devsim``.
+at -40 C and 1.32 V (``ff_cold_wcs``). The crossings are corners of ``scripts/devsim``. The
+balun and buffer rows were made with the first bias core; with the present one (see Bias reference)
+the balun's least margin is 98, 92, 48 and 62 mV at ss_cold, ss_hot, ff_hot and ss_cold_bcs and the
+buffer's 103, 89, 163 and 67 mV.
 
 .. list-table::
    :header-rows: 1
