@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all logic layout layout-png test unit-tests logic-test model-check model-records model-drive extracted plots signoff shifter tables step-convergence bias-bench bias_startup-bench detector-bench detector_step-bench mixer-bench comparator-bench detector-offset dac-reference unit-bench unit-corners clean
+.PHONY: all logic layout layout-png test unit-tests logic-test model-check model-records model-drive extracted plots signoff shifter tables step-convergence detector-bench detector_step-bench mixer-bench comparator-bench detector-offset dac-reference unit-bench unit-corners clean
 
 all: logic layout
 
@@ -70,7 +70,7 @@ unit-bench:
 unit-corners:
 	$(PYTHON) benches/blocks/unit_corners.py
 
-bias-bench bias_startup-bench detector-bench detector_step-bench mixer-bench comparator-bench: %-bench:
+detector-bench detector_step-bench mixer-bench comparator-bench: %-bench:
 	@for corner in $$($(PYTHON) -c 'from fenbeam.corners import CORNERS; print(*CORNERS)'); do \
 	  echo "make: $* bench at $$corner"; \
 	  scripts/devsim $$corner benches/blocks/$*.sp build/blocks/$*.$$corner || exit 1; \

@@ -107,10 +107,85 @@ a rising port lowers x and y through the forward pair's tail capacitance, which 
 current and lets the port rise further. Only the port loop opposes this, so a loop with too little
 phase at its crossover shows a negative port conductance.
 
-Bias reference
---------------
+Inductor unit at 1.08 V
+-----------------------
 
-Each of the five main outputs of the bias cell (balun, buffer, detector LO and RF paths, spare) is
+``make unit-corners`` (``benches/blocks/unit_corners.py``) sweeps the schematic all-pass network in
+AC at 2.4 GHz over the tuning current, with a 120 ohm differential source and a 240 ohm load, finds
+the -90 and -270 degree currents at each corner, and measures a lone unit there: the common-mode
+loop gain, the least mu from 0.1 to 10 GHz, the least vds - vdsat and its device, L and R at 2.4 GHz,
+the port capacitance and the self-resonance. For the present unit it gave:
+
+.. list-table:: Present unit at the network's calibration currents (``make unit-corners``, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Tuning current at -90 / -270 (uA)
+     - Least margin at -90 (mV, device)
+     - Loop gain at -90
+     - Least mu
+     - L (nH) and R (ohm) at -90
+     - Port (fF) at -90 / -270
+     - Resonance at -270 (GHz)
+   * - tt
+     - 93.4 / 19.6
+     - -41 (XMQX2)
+     - 0.0007
+     - 1.024
+     - 9.1, 33
+     - 33 / 36
+     - 4.74
+   * - ss_cold
+     - 115.5 / 26.9
+     - -86 (XMT3)
+     - 0.005
+     - 1.018
+     - 8.3, 39
+     - 36 / 34
+     - 5.09
+   * - ss_hot
+     - 134.6 / 26.3
+     - -138 (XMQX2)
+     - 0.025
+     - 1.025
+     - 8.5, 80
+     - 43 / 35
+     - 4.93
+   * - ff_cold
+     - 71.9 / 14.6
+     - 50 (XMQX2)
+     - 0.0001
+     - 1.022
+     - 9.9, 13
+     - 31 / 37
+     - 4.42
+
+With an ideal tuning current the network reaches -90 degrees at every corner, but the -90 degree
+current is 1.24 and 1.44 times tt's at ss_cold and ss_hot, the stacks are in triode there, and R at
+ss_hot is 2.4 times tt's. Loop gain and mu pass.
+
+A unit of the plan's tail-less topology was tried on scratch copies and not kept. With a resistive
+common-mode hold, the loop gain equals the product of the two nodes' Q, so a loop gain below 0.5
+leaves a unit of Q near 0.35 whose loss no fixed resistor or Rf lag can cancel over the 6.9 range of
+L. A hold of device pairs at the gyrator's density met the headroom, the loop gain and mu, but took
+7.5 to 11.6 mA per unit at the -90 degree code over the corners, with ports of 150 to 210 fF and a
+self-resonance of 2.2 to 2.6 GHz at the -270 degree code, and the network lost 10 to 20 dB. Lone
+tail-less bridging units also stalled the network's phase near -86 degrees, because the network
+drives their common mode. A tailed unit leaves only 36 mV (ss_cold) and 90 mV (ss_hot) of window
+for the node level with 100 mV on every device. The design review (Review of the unit at 1.08 V,
+U1 to U6) works these cases and finds that the plan's 8 GHz resonance and 25 fF port cannot both
+hold. The unit stays as it is until the plan's headroom rule and resonance figure are revised.
+
+Bias reference at 1.08 V (taken back)
+-------------------------------------
+
+The bias cell keeps its constant-gm core. A first attempt at review case G3 was built on a
+development copy of the cell, with a deck of its own (``bias.sp``, currents, the consumers' gm R
+and margins, a supply step) and a slow supply ramp, and then taken back after its review (design
+review, Review of the bias at 1.08 V). The figures below come from those development decks, which
+were not kept.
+
+In the attempt, each of the five main outputs of the bias cell (balun, buffer, detector LO and RF paths, spare) is
 the sum of one unit of a constant-gm core and four units of a gate-source voltage over a resistor:
 
     I_out = I_P + 2 V_GS6(I_P) / R2,   with   I_P = 1 / (2 mu_n Cox (W/L)_1 R1^2)
@@ -122,14 +197,14 @@ current falls with temperature and rises with the slow corner's threshold. At tt
 10.7 uA of I_P and 39 uA of the R2 current.
 
 A constant-gm core alone cannot hold the consumers. The first core kept its own gm1 R1 within 10
-percent at every corner (``benches/blocks/bias.sp``), so its 40 percent drop at ss_cold was the
+percent at every corner (development deck), so its 40 percent drop at ss_cold was the
 relation itself: mobility at -40 C and worst-case rppd both lower the current. The balun, the
 buffer and the limiters use 0.13 um devices, whose gm per current moves little with temperature.
 Fed from an ideal source, the balun needs 40 uA at ss_cold and 57 uA at ss_hot for its tt gain,
 and the buffer 50 uA at ss_cold, while at ss_hot it tops out at 1.07 near 70 uA (development sweep
 of both decks against the current).
 
-.. list-table:: Balun output current (uA) and its ratio to tt (``benches/blocks/bias.sp``, consumers as loads)
+.. list-table:: Balun output current (uA) and its ratio to tt (development deck, consumers as loads)
    :header-rows: 1
 
    * - Core
@@ -197,7 +272,7 @@ carries 29 nA at ff_cold (0.3 percent of I_P) and below 0.03 nA elsewhere. A sta
 nothing at every corner needs a sense that does not depend on the supply, such as a latch set at
 power-up and cleared by the core's current. On the start-up bench's 1 us ramp the cell settles
 401.5 ns after the ramp at ss_cold (250.5 ns with the first core) and within 61 ns at tt, ss_hot
-and ff_cold. ``benches/blocks/bias_startup.sp`` ramps the supply over 100 us, and the outputs reach
+and ff_cold. A development deck ramped the supply over 100 us, and the outputs reached
 90 percent of their final current at 0.80 to 0.89 V at every corner and crossing.
 
 What the cell leaves to its consumers:
@@ -213,6 +288,16 @@ What the cell leaves to its consumers:
   falls from 0.93 to 0.75 at ss_hot, with no wrong decision at either corner (``detector.sp``).
   Its latch-gate slope moves from 2.2 to 11.2 mV per degree at ss_cold and from 3.7 to 2.9 at
   ss_hot, so the LO and RF outputs would rather follow a constant gm at the hot corners.
+
+The attempt held the output current near its tt value, but the consumers' gains are gm times an
+rppd load, so they want a current that follows 1/R and rises with temperature. The balun needs 1.43
+times more current at ss_hot than at ss_cold, while the attempt gave nearly the same, and so it lost
+about 1.1 dB of S21 at ss_hot (est.) and flattened the detector's slope there. Its R2 loop had no deck
+in the project that shows its stability, and its minimum-size start-up device spreads 28 mV one
+sigma near threshold at ss_cold. The next attempt is a constant-gm core built in the consumers'
+device (L = 0.13 um at the balun's current density), judged by gm R of each consumer within 10
+percent of tt, with a kept loop-gain deck for any loop it adds and a start-up that senses the core's
+current.
 
 gm/ID tables
 ------------
@@ -1589,10 +1674,7 @@ Block decks across the corners
 The table gives the shortest deck of each block at the two slow corners and at three crossings
 that no row covers (a blank cell was not run): ff at 105 C and 1.08 V (``ff_hot``), ss transistors with
 best-case passives at -40 C and 1.08 V (``ss_cold_bcs``) and ff transistors with worst-case passives
-at -40 C and 1.32 V (``ff_cold_wcs``). The crossings are corners of ``scripts/devsim``. The
-balun and buffer rows were made with the first bias core; with the present one (see Bias reference)
-the balun's least margin is 98, 92, 48 and 62 mV at ss_cold, ss_hot, ff_hot and ss_cold_bcs and the
-buffer's 103, 89, 163 and 67 mV.
+at -40 C and 1.32 V (``ff_cold_wcs``). The crossings are corners of ``scripts/devsim``.
 
 .. list-table::
    :header-rows: 1

@@ -376,8 +376,10 @@ detector, the buffer and the network's margin follow (G5 to G7), and their parts
      - The main bias core gives 28.8 uA instead of 48 uA at ss_cold. With an ideal bias the buffer
        gains 6.5 dB and the balun 2.7 dB there.
      - blocks s21_min at ss_cold
-     - Open. A bias core that keeps its relation at 1.08 V and -40 C.
-     - s21_min at ss_cold in the sign-off run (-8.53 dB).
+     - Open. The core kept its constant-gm relation (gm R within 10 percent at every corner), and
+       that relation itself falls 40 percent at ss_cold. A first attempt that held the output
+       current near tt was taken back after review (B1 to B6 below).
+     - s21_min at ss_cold in the sign-off run (-8.53 dB); design notes, Bias reference at 1.08 V.
    * - G4
      - At ss_hot the unit's branch resistance is 78 ohm against 30 ohm at tt, which costs the
        network 5 dB.
@@ -561,3 +563,164 @@ but the latch (H3, Z2) keeps the total at 2.1 degrees, and H7 and H8 add degrees
 and at ss_cold. The latch offset comes first: a second gain stage with its own storage ahead of the
 latch. Chopping is worth taking up again only with both halves timed independently of the clock's
 duty cycle and of the filter's corner.
+
+Review of the unit at 1.08 V (not built)
+----------------------------------------
+
+The revised plan asks for a differential gyrator of cross-coupled transconductors with feedback
+resistors Rf and a cross-coupled negative-resistance pair, with 100 mV of vds - vdsat on every
+device at ss_cold and ss_hot at the -90 degree current, a common-mode loop gain below 0.5, a port
+near 25 fF and a self-resonance of at least 8 GHz at the -270 degree code. A first attempt on
+scratch copies of the unit (not kept) built tail-less units with a resistive hold and with device
+pairs, and worked out the tailed stack; it built no cell. ``make unit-corners`` was written at the
+same time and gives the present unit's figures at the calibration currents of every corner (see the
+design notes, Inductor unit at 1.08 V). The attempt's claims were then given, with the requirements
+and the plan, to a reviewer who had no part in it. The reviewer worked them by hand and ran two
+development decks of its own: device sweeps at ss_cold and ss_hot (Vgs and vdsat at gm/ID 10 to 20,
+L = 0.13 um), and an unoptimised tailed unit with its gyrator gates coupled through cap_cmim and
+biased from replicas, at tt and ss_cold, with ideal stand-ins for the tuning current and the
+references. Figures marked (est.) are the reviewer's estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - With the same conductance in common and differential mode, the internal node's Q is w Cx / Gx
+       and the port's gm1 gm2 / (Ga w Cx), so their product is the common-mode loop gain T at every
+       frequency. T < 0.5 with a resistive hold leaves the unit's own Q at 0.35 or less before any
+       cancellation, and fixed resistors sized at the -90 degree code leave Q near 0.5 at the -270
+       degree code (est.), where the cancelling pair has shrunk with the current.
+     - blocks the plan's rppd hold (V1)
+     - Drop the rppd hold to a gate-source replica. A hold must scale with the tuning current.
+     - Calculation
+   * - U2
+     - No cheap hold separates common from differential conductance. A hold that fades below some
+       frequency leaves a real right-half-plane root unless it stays at full strength up to the
+       unit's self-resonance. PMOS loads gated from a common-mode tap stack 0.600 + 0.615 = 1.215 V
+       at ss_cold at gm/ID 15. A tail-less cross pair with rsil source degeneration needs about
+       0.57 gm of hold per node, about 14 fF more per port and 57 percent more unit current (est.).
+       The attempt's device-pair hold measured 150 to 210 fF per port, 7.5 to 11.6 mA per unit and a
+       self-resonance of 2.2 to 2.6 GHz at the -270 degree code.
+     - blocks a port near 25 fF
+     - Give the node budget the hold's capacitance, or keep tails (U3).
+     - Calculation; the reviewer's device sweep
+   * - U3
+     - With tails, the vdsat floor at gm/ID 20 is 0.108 V (NMOS) and 0.121 V (PMOS) at ss_cold and
+       0.144 and 0.151 V at ss_hot. Gyrator devices at gm/ID 15 and tail and load at gm/ID 20 need
+       1.044 V at ss_cold and 0.990 V at ss_hot with 100 mV on each, which leaves 36 and 90 mV of
+       window for the node's level, and at gm/ID 10 they do not fit (1.144 and 1.095 V). PMOS
+       transconductors, ports at the devices' sources and a folded stage give no more room. A tail on
+       the negative-resistance pair alone is 53 and 74 mV in triode.
+     - blocks the tailed unit at the plan's 100 mV rule
+     - Hold the slow corners' rule at 50 mV, which leaves the tailed unit 60 to 130 mV of node window
+       at ss_cold (est.), with common-mode loops referenced to a replica rather than to a fraction of
+       vdd; or accept a tail-less unit's port (U2).
+     - The reviewer's device sweep and hand sums
+   * - U4
+     - A tailed gyrator with its gates coupled through cap_cmim and biased from replicas holds the
+       node level without a loop amplifier (every device at least 59 mV at ss_cold at 172 uA, mu at
+       least 1.055 from 0.1 to 10 GHz), but its ports are 55 to 61 fF, its nodes sit up to 160 mV off
+       the hold's reference at tt from mirror mismatch, and the gate high-pass turns the differential
+       loop positive between 4 and 35 MHz (Re Zab down to -2.6 kohm), below the band that mu covers.
+     - degrades; a counter-example to a loop amplifier being needed
+     - Not taken without a low-frequency stability check of the whole network and smaller coupling
+       parasitics.
+     - The reviewer's coupled-gate deck at tt and ss_cold
+   * - U5
+     - A bridging unit spans in_p to out_p, so the network's differential signal drives its common
+       mode with 0.71 of the input amplitude at the -90 and -270 degree codes. A tail-less unit's port
+       conductance to ground is then about 0.72 gm, 2.7 mS per port against R0's 8.3 mS, about 1.5 to
+       2 dB of loss that changes with the state (est.). The attempt's lone tail-less bridging units
+       stalled the phase near -86 degrees with -27 dB of gain. A tailed unit shows only its port
+       capacitance there.
+     - blocks s21_min and gain_rms for a tail-less unit
+     - Hold the two bridging units against each other (one cell spanning both sides, with the
+       internal nodes cross-merged) and count its ports at in and out.
+     - Calculation; the attempt's network sweep
+   * - U6
+     - At the -270 degree code L is about 63 nH, so a self-resonance of 8 GHz needs a port of about
+       12.6 fF or less (est.). The present unit scales the same way (33 fF, 4.74 GHz in ``make
+       unit-corners``), and a 25 fF port gives about 5.5 GHz (est.).
+     - blocks the resonance figure for every unit, the present one included
+     - The plan's 8 GHz and its 25 fF port cannot both hold. Restate the resonance figure (about 5.5
+       GHz with its phase cost in the node budget) or let the node totals alone carry the port.
+     - Calculation; ``make unit-corners``
+
+The tail-less unit of the revised plan is therefore not built. Every hold that scales with the
+tuning current and holds the common mode through the self-resonance costs port capacitance that the
+node budget cannot take, and the bridging units turn it into a loss that moves with the state. The
+least costly change is a 50 mV rule at the slow corners for a tailed unit with replica-referenced
+common-mode loops (U3), and the resonance figure must be restated (U6). Both are changes to the
+plan's numbers, so the unit stays as it is until the plan is revised.
+
+Review of the bias at 1.08 V (taken back)
+-----------------------------------------
+
+The first attempt at G3 added four units of a gate-source voltage over a second resistor to one
+unit of the constant-gm current in each bias output (design notes, Bias reference at 1.08 V). It
+was given, with the requirements and the plan, to a reviewer who had no part in it, who worked from
+the cell, its development decks and the kit's model files by hand and ran no simulation. Figures
+marked (est.) are the reviewer's estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The output held near its tt current has the wrong temperature slope. The balun needs 40 uA at
+       ss_cold and 57 uA at ss_hot for its tt gain, and the attempt gave 45.7 and 47.2 uA, less than
+       the first core at ss_hot (51.8). The balun's gain fell from 1.15 to 1.10 and the buffer's from
+       0.84 to 0.77 there, about 1.1 dB of S21 (est.). Every consumer's gain is gm times an rppd load,
+       so each wants a current that follows 1/R and rises with temperature.
+     - degrades s21_min at ss_hot
+     - A constant-gm core built in the consumers' device (L = 0.13 um at the balun's current
+       density), judged by gm R of each consumer within 10 percent of tt.
+     - gm R of the balun and buffer devices at every corner; balun.sp and buffer.sp gain at ss_hot
+   * - B2
+     - The R2 loop's phase margin (54 degrees) came from a development copy that was not kept, and a
+       10 percent supply step cannot tell 54 from about 35 degrees (est.). The specification asks
+       that each feedback amplifier's stability is shown.
+     - blocks conformance
+     - A kept loop-gain deck with the real consumers as loads, its margin printed at every corner.
+     - That deck
+   * - B3
+     - The start-up device at 0.15 by 0.13 um spreads 28 mV one sigma in threshold, near its 0.51 V
+       of gate-source voltage at ss_cold, so a 2 sigma device gives about 8 times less start current
+       (est.) where start-up already takes 401.5 ns.
+     - risks bias_startup at ss_cold over mismatch
+     - A start-up that senses the core's current and leaves no device near threshold.
+     - startup.sp at ss_cold with the device's threshold moved by one and two sigma
+   * - B4
+     - The attempt's 1.19 times current at ss_cold_bcs left the balun 62 mV and the buffer 67 mV of
+       saturation margin there, and the buffer 89 mV at ss_hot.
+     - degrades the crossing
+     - B1's relation brings ss_cold_bcs to about 44 uA (est.).
+     - balun.sp and buffer.sp margins at the crossing
+   * - B5
+     - The detector's latch-gate slope at ss_hot fell from 3.7 to 2.9 mV per degree, below the
+       comparator's design value of 3.
+     - degrades cal_m270 at ss_hot
+     - As B1, or feed the detector from the constant-gm unit alone.
+     - detector.sp at ss_hot
+   * - B6
+     - ``stability.sp`` feeds the buffer from a diode on the bias output, not through its own ibias
+       pin, so buffer_stability does not see the real bias current (0.91 to 1.19 of nominal with the
+       attempt, and the buffer's gain reaches 1.68 at ff_cold).
+     - low
+     - Connect the bias output to the buffer's ibias in the stability deck.
+     - stability.sp with the bias connected
+
+The attempt was taken back, and the bias cell is the constant-gm core of the corner closure. The
+reviewer found no second operating point while the core runs, an output spread near 1.5 percent one
+sigma under mismatch (est.), and the balun's match within -11.8 to -12.3 dB with either core.

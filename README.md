@@ -121,6 +121,7 @@ Other targets:
 | `make dac-reference` | The tuning DAC's reference and code-181 current at tt, nominal and over 8 fixed mismatch seeds |
 | `make plots` | The datasheet's curves from a sign-off run and the model records |
 | `make tables` | gm/ID tables and the corner table of calibration codes, S21 weights, node budget and the network alone, with the extracted core |
+| `make unit-corners` | The all-pass network in AC against the tuning current at every corner, and a lone unit at the -90 and -270 degree currents: common-mode loop gain, mu, least saturation margin, L and R, port capacitance and self-resonance |
 | `make step-convergence` | Network phase of the analog core in transients at six maximum steps, gear and trapezoidal, against AC at the -90 and -270 degree codes at tt and ff_cold |
 
 ## Files
