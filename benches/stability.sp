@@ -9,13 +9,13 @@ vdd vdd 0 {vdd}
 XU a b itail vdd 0 inductor_unit
 itune vdd itail dc 10u
 
-* tuning DAC at codes 0 and 255 into a copy of the core's mirror diode, to read its least and greatest current
+* tuning DAC at codes 0 and 255 into a copy of the core's mirror diode, to read its least and greatest current;
+* the other bias outputs end in diodes, and the buffer output feeds the buffer below
 XBIAS vdd 0 nb1 nb2 ndac nb4 nb5 nb6 bias
 XDAC c7 c6 c5 c4 c3 c2 c1 c0 iout vdd 0 ndac dac
 vsense dio iout 0
 XMDIO dio dio vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 XD1 nb1 nb1 0 0 sg13_lv_nmos w=2u l=0.5u
-XD2 nb2 nb2 0 0 sg13_lv_nmos w=2u l=0.5u
 XD4 nb4 nb4 0 0 sg13_lv_nmos w=2u l=0.5u
 XD5 nb5 nb5 0 0 sg13_lv_nmos w=2u l=0.5u
 XD6 nb6 nb6 0 0 sg13_lv_nmos w=2u l=0.5u
@@ -32,9 +32,10 @@ vpb pb 0 dc 0 portnum=2 z0=50
 cpa pa a 100p
 cpb pb b 100p
 
-* buffer from its input termination, the other input held by the network's source resistance
-XB in_p in_n rf_out vdd 0 ibias buffer
-ibias vdd ibias dc 50u
+* buffer from its input termination, the other input held by the network's source resistance;
+* its ibias pin takes the bias cell's buffer output, as in the core, so that the buffer runs at
+* the current the bias cell gives at each corner
+XB in_p in_n rf_out vdd 0 nb2 buffer
 vpi pi 0 dc 0 portnum=3 z0=50
 vpo po 0 dc 0 portnum=4 z0=50
 cpi pi in_p 100p

@@ -299,6 +299,77 @@ device (L = 0.13 um at the balun's current density), judged by gm R of each cons
 percent of tt, with a kept loop-gain deck for any loop it adds and a start-up that senses the core's
 current.
 
+Steering DAC and replica reference (not landed)
+-----------------------------------------------
+
+A first cut of review cases G2 and G5 was built on a development copy of ``cells/dac.spice`` and
+``cells/bias.spice``, with a bench that runs the bias cell and the DAC into the core's mirror and
+units at every corner, nominal and over mismatch seeds 1 to 8, and a step response of the
+reference's loop. It was not landed, and its files were not kept; the figures below come from one
+run of that development bench on the schematic.
+
+* The DAC steered: each of the eight binary-weighted sinks conducted at every code and a switch pair
+  sent it to ``iout`` or to ``vdd``, with an offset of four units always at the output. The sinks
+  were 2 um by 4 um fingers at L = 4 um in weak inversion, one instance per bit, every ratioed device
+  at the same finger width (at L = 2 um a 1 um finger carried 44 percent less current per width
+  than a 10 um one in this kit). Their current still rose 2 to 4 percent per 50 mV of drain voltage.
+* The reference was a constant-gm core whose 1x side was four 3 um fingers of the gyrator device at
+  25.8 uA/um, its density at the -90 degree code, with its drain at its gate voltage as in the unit,
+  and an amplifier that held the 8x side's drain and both PMOS drains at one level. The DAC's unit
+  current was 1/40 of the reference output.
+
+.. list-table:: Steering DAC into the present mirror (development bench, schematic, one run)
+   :header-rows: 1
+
+   * - Corner
+     - Reference (uA)
+     - Full scale (uA, ratio to tt)
+     - Mirror diode at code 255 (V)
+     - Level the DAC needs (V)
+     - Full-scale spread, 8 seeds (percent)
+   * - tt
+     - 26.2
+     - 169.6 (1.000)
+     - 0.337
+     - 0.588
+     - 3.13
+   * - ss_cold
+     - 21.1
+     - 128.8 (0.759)
+     - 0.259
+     - 0.559
+     - 3.33
+   * - ss_hot
+     - 25.5
+     - 154.9 (0.913)
+     - 0.172
+     - 0.563
+     - 2.53
+   * - ff_cold
+     - 27.7
+     - 182.6 (1.076)
+     - 0.518
+     - 0.600
+     - 3.44
+
+What it showed:
+
+* The spread fell from 12.6 percent one sigma (G2) to 3.1 percent at tt, still above the 3 percent
+  budget; six fingers in place of four gave 2.78 percent for 0.30 mA more (seeds 1 to 8, one run).
+* The tuning mirror's diode in the core sits 0.25 to 0.39 V below the level that leaves 100 mV on
+  every sink and switch at code 255, so compliance missed at tt (-120 mV), ss_cold (-157 mV) and
+  ss_hot (-212 mV), and the full scale at the slow corners fell below the reference's own ratio.
+  Closing it needs the mirror's diode drain held near 0.56 to 0.60 V by an amplifier, with gate and
+  drain separated, which is a change of the drawn core.
+* The reference drew 0.65 mA at tt, and the analog core 1.1 mW more than with the present reference
+  and DAC at code 255, which would take the power row over 24 mW.
+* The operating point at ss_cold converged by source stepping only (gmin stepping failed).
+* The L = 1 um mirror's ratio under drain mismatch stayed within 0.991 to 1.009, well inside the 20
+  to 50 percent that review case V5 estimated for L = 0.13 um.
+
+It waits for the unit's revision (Inductor unit at 1.08 V), because the mirror's drain levels and
+the -90 degree density it must replicate are the unit's.
+
 gm/ID tables
 ------------
 

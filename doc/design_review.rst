@@ -370,7 +370,10 @@ detector, the buffer and the network's margin follow (G5 to G7), and their parts
        spreads the full scale 12.6 percent one sigma.
      - blocks the slow corners and cal_m90_mismatch
      - Open. A reference at the units' current density and drain voltage, built of several slices,
-       with a start-up that the whole circuit's operating point reaches at ss_cold.
+       with a start-up that the whole circuit's operating point reaches at ss_cold. A replica of
+       four gyrator-device fingers at the -90 degree density, built on development copies and not
+       landed, gave 0.76 and 0.91 of tt's full scale at ss_cold and ss_hot and 3.13 percent one
+       sigma at tt (design notes, Steering DAC and replica reference).
      - ``make dac-reference`` (12.6 percent one sigma over seeds 1 to 8).
    * - G3
      - The main bias core gives 28.8 uA instead of 48 uA at ss_cold. With an ideal bias the buffer
@@ -393,7 +396,9 @@ detector, the buffer and the network's margin follow (G5 to G7), and their parts
        is a three-stage amplifier with a resistive pull-up, and the mixer is a pair of Gilbert cells.
        No rsil resistor is used.
      - blocks conformance, and the Gilbert cells carry the offset that moves with amplitude (Z1)
-     - Open. Each block as the specification names it.
+     - Open. Each block as the specification names it. A steering DAC was built on development
+       copies and not landed, because it needs the mirror's drain held at the units' level (design
+       notes, Steering DAC and replica reference).
      - The cells.
    * - G6
      - The phase_rms budget of the plan summed to 7.7 degrees against 6, so the row had no margin on
@@ -718,8 +723,10 @@ marked (est.) are the reviewer's estimates.
        pin, so buffer_stability does not see the real bias current (0.91 to 1.19 of nominal with the
        attempt, and the buffer's gain reaches 1.68 at ff_cold).
      - low
-     - Connect the bias output to the buffer's ibias in the stability deck.
-     - stability.sp with the bias connected
+     - Done. The deck had fed the buffer an ideal 50 uA while the bias cell's buffer output ended
+       in a diode; it now connects that output to the buffer's ibias pin, as the core does. At tt
+       buffer_stability read 1.147 both ways (``signoff sim`` of the stability bench at tt).
+     - buffer_stability at every corner in the sign-off run (README, Results)
 
 The attempt was taken back, and the bias cell is the constant-gm core of the corner closure. The
 reviewer found no second operating point while the core runs, an output spread near 1.5 percent one
