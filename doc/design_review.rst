@@ -726,7 +726,8 @@ marked (est.) are the reviewer's estimates.
      - Done. The deck had fed the buffer an ideal 50 uA while the bias cell's buffer output ended
        in a diode; it now connects that output to the buffer's ibias pin, as the core does. At tt
        buffer_stability read 1.147 both ways (``signoff sim`` of the stability bench at tt).
-     - buffer_stability at every corner in the sign-off run (README, Results)
+     - buffer_stability at every corner in the clean-clone CI run of 536a537: 1.147, 1.185, 1.185
+       and 1.114 at tt, ss_cold, ss_hot and ff_cold.
 
 The attempt was taken back, and the bias cell is the constant-gm core of the corner closure. The
 reviewer found no second operating point while the core runs, an output spread near 1.5 percent one
