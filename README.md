@@ -19,7 +19,7 @@ those two codes. There are no coils.
 ## Results
 
 The figures below come from one whole `signoff run signoff/phase_shifter.toml`, run by `.ci/run` on a
-clean clone with 8 cores (48.3 minutes, on commit 536a537; every figure equals that of the run on
+clean clone with 8 cores (48.3 minutes, on commit 536a537; to the digits shown, every figure equals that of the run on
 commit dfa1c14, whose cells are the same). The inductor core is drawn and every bench that holds
 it (shifter, sparam, power, p1db, noise) takes it extracted with its wiring capacitance; the other
 blocks are schematics with estimated wire loads, and the stability bench judges the lone unit's
