@@ -14,9 +14,15 @@ from fenbeam import blocks, corners, design, measure, model  # noqa: E402
 from fenbeam.bench import (CORE_PINS, NETWORK, SP_PORTS, BenchError, core_deck, core_wrapper, echoed, environment,  # noqa: E402
                            guarded, preamble, read_table, run, set_code)
 
-RELEASE = 50e-9
-CAL_CLOCKS = 20
 POINTS = 21
+
+# Reset release
+# The logic samples rst_n on its own clock, the clk pin delayed 2 to 5 ns, so the release is placed
+# 0.1 ns after the logic's edge that follows RESET_EDGE. Calibration then waits the longest for its
+# first clock edge, which is the case the cal_time row must hold.
+RESET_EDGE = 50e-9
+AFTER_LOGIC_EDGE = 0.1e-9
+LOGIC_CLOCKS = 20
 
 # Integration of every transient that measures phase
 # The network's phase error falls as the square of the step, and trapezoidal integration at a step is
@@ -45,11 +51,11 @@ WEIGHT_NODES = [f"w{k}_{b}" for k in range(1, 8) for b in range(7, -1, -1)]
 LOGIC_PINS = ("clk rst_n comp state3 state2 state1 state0 " + " ".join(WEIGHT_NODES)
               + " code7 code6 code5 code4 code3 code2 code1 code0 invert strobe cal_done cal_error")
 LOGIC_EDGE = 100e-12
-START = RELEASE + CAL_CLOCKS * design.CLOCK_PERIOD
+START = RESET_EDGE + (LOGIC_CLOCKS + 1) * design.CLOCK_PERIOD
 WINDOW = design.CLOCK_PERIOD
 
 
-def logic_sources(vdd, step_states):
+def logic_sources(vdd, release, step_states):
     """Clock, reset, weight pins and state pins; the state pins step a quarter clock after each edge from START."""
     edge = LOGIC_EDGE
     state_pwl = {bit: ["0 0"] for bit in range(4)}
@@ -59,26 +65,41 @@ def logic_sources(vdd, step_states):
             level = vdd * ((state >> bit) & 1)
             state_pwl[bit] += [f"{at:.4e} {state_pwl[bit][-1].split()[1]}", f"{at + edge:.4e} {level}"]
     lines = [f"vclk clk 0 pulse(0 {vdd} 0 {edge} {edge} {design.CLOCK_PERIOD / 2 - edge} {design.CLOCK_PERIOD})",
-             f"vrst rst_n 0 pwl(0 0 {RELEASE} 0 {RELEASE + edge} {vdd})"]
+             f"vrst rst_n 0 pwl(0 0 {release:.6e} 0 {release + edge:.6e} {vdd})"]
     lines += [f"vstate{bit} state{bit} 0 pwl({' '.join(state_pwl[bit])})" for bit in range(4)]
     return lines + [f"vw_{node} {node} 0 {vdd * level}" for node, level in zip(WEIGHT_NODES, design.weight_bits())]
 
 
-def transient(env, folder, vdd):
+def clock_delay(env, folder, vdd):
+    """Delay of the logic's clock behind the clk pin at mid-rail, from the logic alone at this corner."""
+    deck = preamble(env, "* shifter logic clock delay")
+    deck += [f"vdd vdd 0 {vdd}", "vcomp comp 0 0"] + logic_sources(vdd, RESET_EDGE, step_states=False)
+    deck += [f"XLOGIC {LOGIC_PINS} zero vdd 0 cal_logic_core", "czero zero 0 10f"]
+    edge = round(RESET_EDGE / design.CLOCK_PERIOD) + 1
+    deck += [".control", f"tran 5p {RESET_EDGE + 10e-9:.4e} 0 5p",
+             f"meas tran delay trig v(clk) val={vdd / 2} rise={edge} targ v(xlogic.clk_late) val={vdd / 2} "
+             f"rise={edge}", "echo \"clock_delay = $&delay\"", ".endc"]
+    values = echoed(run(deck, folder, "clock_delay"))
+    if "clock_delay" not in values:
+        raise BenchError("no delay of the logic's clock")
+    return values["clock_delay"]
+
+
+def transient(env, folder, vdd, release):
     """Calibration from reset, whole circuit with the logic in d_cosim, at the converged step.
 
-    The logic raises cal_done at most 19 clocks after the release, and the run ends 15 ns after that
-    clock, where the pins hold the state-0 setting.
+    The logic raises cal_done LOGIC_CLOCKS of its clock edges after the release, and the run ends 12 ns
+    after that edge, where the pins hold the state-0 setting.
     """
     deck = preamble(env, "* shifter calibration", reltol=RELTOL, method=METHOD)
-    deck += [f"vdd vdd 0 {vdd}"] + source() + logic_sources(vdd, step_states=False)
+    deck += [f"vdd vdd 0 {vdd}"] + source() + logic_sources(vdd, release, step_states=False)
     deck += [f"XDUT rf_in rf_out {' '.join(LOGIC_PINS.split()[:2])} {' '.join(LOGIC_PINS.split()[3:])} vdd 0 "
              "phase_shifter"]
     saves = ["v(cal_done)", "v(cal_error)"] + [f"v({pin})" for pin in PINS]
     saves += [f"v({design.DRAW_PROBE})", "v(strobe)", "v(xdut.xcore.xdet.dc_p)", "v(xdut.xcore.xdet.dc_n)",
               "v(xdut.comp)"]
     deck += [f".save {' '.join(saves)}",
-             f".tran {STEP:.4g} {RELEASE + 19 * design.CLOCK_PERIOD + 15e-9:.4e} 0 {STEP:.4g}",
+             f".tran {STEP:.4g} {release + LOGIC_CLOCKS * design.CLOCK_PERIOD + 12e-9:.4e} 0 {STEP:.4g}",
              ".control", "run", f"wrdata transient.txt {' '.join(saves)}", ".endc"]
     run(deck, folder, "transient")
     time, values = read_table(Path(folder) / "transient.txt", len(saves))
@@ -86,7 +107,7 @@ def transient(env, folder, vdd):
     return time, dict(zip(names, values))
 
 
-def replay(env, folder, vdd, time, comp):
+def replay(env, folder, vdd, release, time, comp):
     """The logic alone, fed the comparator output of the calibration, then stepped through the states.
 
     The comparator output enters the logic through a mid-rail bridge, so a source that crosses mid-rail
@@ -101,7 +122,8 @@ def replay(env, folder, vdd, time, comp):
         points += [f"{at - LOGIC_EDGE / 2:.6e} {level}", f"{at + LOGIC_EDGE / 2:.6e} {vdd - level}"]
         level = vdd - level
     deck = preamble(env, "* shifter logic replay")
-    deck += [f"vdd vdd 0 {vdd}", f"vcomp comp 0 pwl({' '.join(points)})"] + logic_sources(vdd, step_states=True)
+    deck += [f"vdd vdd 0 {vdd}", f"vcomp comp 0 pwl({' '.join(points)})"]
+    deck += logic_sources(vdd, release, step_states=True)
     deck += [f"XLOGIC {LOGIC_PINS} zero vdd 0 cal_logic_core", "czero zero 0 10f"]
     deck += [f"cpin_{pin} {pin} 0 10f" for pin in PINS]
     saves = ["v(cal_done)", "v(cal_error)"] + [f"v({pin})" for pin in PINS] + ["v(strobe)"]
@@ -120,25 +142,25 @@ def code_at(time, waves, at, vdd):
     return measure.code_from_levels([level_at(time, waves[f"code{b}"], at) for b in range(7, -1, -1)], vdd)
 
 
-def calibration(time, waves, vdd):
+def calibration(time, waves, release, vdd):
     done = np.nonzero(waves["done"] > vdd / 2)[0]
     if done.size == 0:
         raise BenchError("cal_done never rose")
     done_at = time[done[0]]
-    if level_at(time, waves["error"], START) > vdd / 2:
+    if level_at(time, waves["error"], done_at + 1e-9) > vdd / 2:
         print("shifter: cal_error is asserted", flush=True)
-    return done_at - RELEASE
+    return done_at - release
 
 
-def strobe_edges(time, waves, cal_time, vdd):
+def strobe_edges(time, waves, release, cal_time, vdd):
     """Clock edges of the calibration at which the comparator was strobed.
 
     The strobe pin carries the raw clock gated by the logic's enable, so a strobe shows as a high
     level early in the clock's high half.
     """
     edges = []
-    edge = math.ceil(RELEASE / design.CLOCK_PERIOD) * design.CLOCK_PERIOD
-    while edge <= RELEASE + cal_time:
+    edge = math.ceil(release / design.CLOCK_PERIOD) * design.CLOCK_PERIOD
+    while edge <= release + cal_time:
         if level_at(time, waves["strobe"], edge + design.CLOCK_PERIOD / 8) > vdd / 2:
             edges.append(edge)
         edge += design.CLOCK_PERIOD
@@ -147,13 +169,13 @@ def strobe_edges(time, waves, cal_time, vdd):
     return edges
 
 
-def check_replay(calibrated, replayed, edges, cal_time, vdd):
+def check_replay(calibrated, replayed, release, edges, cal_time, vdd):
     """Fail unless the replayed logic tried the same codes at the same strobes and finished at the same clock."""
     tried = [[code_at(*run, edge - 0.5e-9, vdd) for edge in edges] for run in (calibrated, replayed)]
     if tried[0] != tried[1]:
         raise BenchError(f"the replayed logic tried {tried[1]}, the calibration {tried[0]}")
-    again = calibration(*replayed, vdd)
-    if abs(again - cal_time) > 1e-9 or strobe_edges(*replayed, again, vdd) != edges:
+    again = calibration(*replayed, release, vdd)
+    if abs(again - cal_time) > 1e-9 or strobe_edges(*replayed, release, again, vdd) != edges:
         raise BenchError(f"the replayed logic finished at {again * 1e9:.1f} ns, the calibration at "
                          f"{cal_time * 1e9:.1f} ns")
 
@@ -349,13 +371,19 @@ def main():
         link.unlink()
     link.symlink_to(logic)
 
+    # Release reset just after the logic's clock edge
+    delay = clock_delay(env, folder, vdd)
+    release = RESET_EDGE + delay + AFTER_LOGIC_EDGE
+    print(f"shifter: the logic's clock edge follows clk by {delay * 1e9:.3f} ns, and rst_n is released "
+          f"{release * 1e9:.3f} ns into the run", flush=True)
+
     # Calibrate at the converged step
     sample = "_mismatch" in Path(env["SIGNOFF_HEADER"]).read_text()
-    time, waves = transient(env, folder, vdd)
-    cal_time = calibration(time, waves, vdd)
-    edges = strobe_edges(time, waves, cal_time, vdd)
-    code_270 = code_at(time, waves, RELEASE + cal_time - design.CLOCK_PERIOD / 2, vdd)
-    first = pin_levels(time, waves, RELEASE + cal_time + 5e-9, vdd)
+    time, waves = transient(env, folder, vdd, release)
+    cal_time = calibration(time, waves, release, vdd)
+    edges = strobe_edges(time, waves, release, cal_time, vdd)
+    code_270 = code_at(time, waves, release + cal_time - design.CLOCK_PERIOD / 2, vdd)
+    first = pin_levels(time, waves, release + cal_time + 5e-9, vdd)
     code_90 = first[0]
     points = [(code_90, 0), (code_270, 0)] + [(max(code - 1, 0), 0) for code in (code_90, code_270)]
     print(f"cal_time_ns = {cal_time * 1e9:.3f}")
@@ -368,13 +396,13 @@ def main():
         print("shifter: mismatch sample, so the states and the phase model are not run; their rows are judged "
               "at the corners", flush=True)
         results, probe = small_signal(env, folder, vdd, points)
-        same_draw(time, waves, cal_time, probe, [])
+        same_draw(time, waves, release + cal_time, probe, [])
         calibration_points(results)
         return
 
     # Read every state code from the logic, fed the calibration's decisions
-    replayed = replay(env, folder, vdd, time, waves["comp"])
-    check_replay((time, waves), replayed, edges, cal_time, vdd)
+    replayed = replay(env, folder, vdd, release, time, waves["comp"])
+    check_replay((time, waves), replayed, release, edges, cal_time, vdd)
     codes, latencies = logic_codes(*replayed, START, WINDOW, vdd)
     if codes[0] != first:
         raise BenchError(f"the replayed logic gives {codes[0]} in state 0, the calibration {first}")
@@ -389,7 +417,7 @@ def main():
 
     # Small signal at the codes the logic chose
     results, probe = small_signal(env, folder, vdd, codes + points)
-    same_draw(time, waves, cal_time, probe, probes)
+    same_draw(time, waves, release + cal_time, probe, probes)
     states = results[:16]
     frequencies = states[0]["frequency"]
     phase_table = {f: [math.degrees(np.angle(s["s21"][i])) for s in states] for i, f in enumerate(frequencies)}
@@ -414,9 +442,9 @@ def main():
     print(f"model_agreement_deg = {abs(predicted['phase_rms'] - phase_rms):.4f}")
 
 
-def same_draw(time, waves, cal_time, probe, probes):
+def same_draw(time, waves, done_at, probe, probes):
     """Fail unless every deck sees the mismatch draw of the calibration transient."""
-    drawn = float(np.mean(waves["probe"][time > RELEASE + cal_time - WINDOW]))
+    drawn = float(np.mean(waves["probe"][time > done_at - WINDOW]))
     print(f"shifter: mismatch probe {drawn:.6f} V in the calibration transient, {probe:.6f} V in the "
           "small-signal deck" + (f", {min(probes):.6f} to {max(probes):.6f} V in the state transients" if probes
                                  else ""), flush=True)

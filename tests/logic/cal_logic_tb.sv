@@ -7,6 +7,11 @@ module cal_logic_tb;
     localparam real CLOCK_DELAY = 3.0;
     localparam real COMPARATOR_DELAY = 1.0;
     localparam int  CYCLE_LIMIT = 20;
+    localparam real TIME_LIMIT = 500.0;
+
+    // Allow for the path from the logic clock edge to the cal_done pin
+    // In the shifter bench at tt the pin crosses mid-rail 0.3 ns after the logic's clock edge.
+    localparam real OUTPUT_DELAY = 1.0;
 
     localparam int CODE90_LOW = 86;
     localparam int K270_LO = 26;
@@ -222,8 +227,9 @@ module cal_logic_tb;
         end
         if (cycles > CYCLE_LIMIT)
             fail($sformatf("%0d cycles exceeds the limit of %0d", cycles, CYCLE_LIMIT));
-        if (time_ns > 500.0)
-            fail($sformatf("calibration took %.1f ns, more than 500 ns", time_ns));
+        if (time_ns + OUTPUT_DELAY > TIME_LIMIT)
+            fail($sformatf("calibration took %.2f ns, and %.2f ns with the output delay, more than %.0f ns",
+                           time_ns, time_ns + OUTPUT_DELAY, TIME_LIMIT));
         if (strobe_count - strobes_before != 17)
             fail($sformatf("%0d comparator strobes instead of 17", strobe_count - strobes_before));
         if (zero !== 1'b0)
@@ -376,6 +382,30 @@ module cal_logic_tb;
         $display("  %0d codes, %0d failed", 256 - CODE90_LOW, failures - failures_before);
     endtask
 
+    // Sweep the reset release over one clock period
+    // A release just after a logic clock edge waits the longest for the synchroniser's first edge.
+    task automatic sweep_release();
+        int  cycles, worst_cycles_here;
+        real phase, time_ns, worst_ns, worst_phase;
+
+        $display("case sweep of the reset release over one clock period");
+        worst_ns = 0.0;
+        worst_phase = 0.0;
+        worst_cycles_here = 0;
+        for (int n = 0; n < 100; n++) begin
+            phase = 0.125 + 0.25 * n;
+            run_calibration(172.6, 34.4, TONE, phase, cycles, time_ns);
+            if (time_ns > worst_ns) begin
+                worst_ns = time_ns;
+                worst_phase = phase;
+                worst_cycles_here = cycles;
+            end
+        end
+        $display("  worst release %.3f ns after the logic clock edge: cal_done after %0d cycles (%.2f ns)",
+                 worst_phase - CLOCK_DELAY + (worst_phase < CLOCK_DELAY ? PERIOD : 0.0), worst_cycles_here,
+                 worst_ns);
+    endtask
+
     // Assert reset part way through the -90 or -270 search
     task automatic reset_mid_search(input int cycles_before);
         int  cycles;
@@ -478,6 +508,7 @@ module cal_logic_tb;
 
         reset_mid_search(4);
         reset_mid_search(11);
+        sweep_release();
 
         $display("worst case %0d cycles from reset release to cal_done", worst_cycles);
         $display("failures = %0d", failures);
