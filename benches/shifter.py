@@ -22,7 +22,7 @@ POINTS = 21
 # first clock edge, which is the case the cal_time row must hold.
 RESET_EDGE = 50e-9
 AFTER_LOGIC_EDGE = 0.1e-9
-LOGIC_CLOCKS = 20
+LOGIC_CLOCKS = 19
 
 # Integration of every transient that measures phase
 # The network's phase error falls as the square of the step, and trapezoidal integration at a step is
@@ -54,20 +54,44 @@ LOGIC_EDGE = 100e-12
 START = RESET_EDGE + (LOGIC_CLOCKS + 1) * design.CLOCK_PERIOD
 WINDOW = design.CLOCK_PERIOD
 
+# Read-back of the -270 degree code
+# With a weight of 255 the state law gives code_90 + floor(255 (code_270 - code_90) / 256), which is
+# exactly code_270 while code_270 lies below code_90, as its window keeps it. The replay shows it in
+# one window after the sixteen states, in state 1 with weight_1 at 255.
+READ_BACK_STATE = 1
+READ_BACK_WEIGHT = 255
+WINDOWS = 17
+
 
 def logic_sources(vdd, release, step_states):
-    """Clock, reset, weight pins and state pins; the state pins step a quarter clock after each edge from START."""
+    """Clock, reset, weight pins and state pins.
+
+    With step_states the state pins step a quarter clock after each edge from START through the sixteen
+    states and the read-back window.
+    """
     edge = LOGIC_EDGE
     state_pwl = {bit: ["0 0"] for bit in range(4)}
-    for state in range(16 if step_states else 0):
-        at = START + state * WINDOW + design.CLOCK_PERIOD / 4
+    windows = list(range(16)) + [READ_BACK_STATE] if step_states else []
+    for index, state in enumerate(windows):
+        at = START + index * WINDOW + design.CLOCK_PERIOD / 4
         for bit in range(4):
             level = vdd * ((state >> bit) & 1)
             state_pwl[bit] += [f"{at:.4e} {state_pwl[bit][-1].split()[1]}", f"{at + edge:.4e} {level}"]
     lines = [f"vclk clk 0 pulse(0 {vdd} 0 {edge} {edge} {design.CLOCK_PERIOD / 2 - edge} {design.CLOCK_PERIOD})",
              f"vrst rst_n 0 pwl(0 0 {release:.6e} 0 {release + edge:.6e} {vdd})"]
     lines += [f"vstate{bit} state{bit} 0 pwl({' '.join(state_pwl[bit])})" for bit in range(4)]
-    return lines + [f"vw_{node} {node} 0 {vdd * level}" for node, level in zip(WEIGHT_NODES, design.weight_bits())]
+
+    # Step the read-back state's weight with it
+    at = START + 16 * WINDOW + design.CLOCK_PERIOD / 4
+    for node, level in zip(WEIGHT_NODES, design.weight_bits()):
+        pin, bit = (int(part) for part in node[1:].split("_"))
+        if step_states and pin == READ_BACK_STATE:
+            later = (READ_BACK_WEIGHT >> bit) & 1
+            lines.append(f"vw_{node} {node} 0 pwl(0 {vdd * level} {at:.4e} {vdd * level} {at + edge:.4e} "
+                         f"{vdd * later})")
+        else:
+            lines.append(f"vw_{node} {node} 0 {vdd * level}")
+    return lines
 
 
 def clock_delay(env, folder, vdd):
@@ -76,7 +100,7 @@ def clock_delay(env, folder, vdd):
     deck += [f"vdd vdd 0 {vdd}", "vcomp comp 0 0"] + logic_sources(vdd, RESET_EDGE, step_states=False)
     deck += [f"XLOGIC {LOGIC_PINS} zero vdd 0 cal_logic_core", "czero zero 0 10f"]
     edge = round(RESET_EDGE / design.CLOCK_PERIOD) + 1
-    deck += [".control", f"tran 5p {RESET_EDGE + 10e-9:.4e} 0 5p",
+    deck += [".control", f"tran 20p {RESET_EDGE + 10e-9:.4e} 0 20p",
              f"meas tran delay trig v(clk) val={vdd / 2} rise={edge} targ v(xlogic.clk_late) val={vdd / 2} "
              f"rise={edge}", "echo \"clock_delay = $&delay\"", ".endc"]
     values = echoed(run(deck, folder, "clock_delay"))
@@ -108,7 +132,7 @@ def transient(env, folder, vdd, release):
 
 
 def replay(env, folder, vdd, release, time, comp):
-    """The logic alone, fed the comparator output of the calibration, then stepped through the states.
+    """The logic alone, fed the comparator output of the calibration, then stepped through the states and the read-back.
 
     The comparator output enters the logic through a mid-rail bridge, so a source that crosses mid-rail
     at the same instants gives the logic the same decisions. Nothing analog is measured here, so the
@@ -127,7 +151,7 @@ def replay(env, folder, vdd, release, time, comp):
     deck += [f"XLOGIC {LOGIC_PINS} zero vdd 0 cal_logic_core", "czero zero 0 10f"]
     deck += [f"cpin_{pin} {pin} 0 10f" for pin in PINS]
     saves = ["v(cal_done)", "v(cal_error)"] + [f"v({pin})" for pin in PINS] + ["v(strobe)"]
-    deck += [f".save {' '.join(saves)}", f".tran 50p {START + 17 * WINDOW:.4e} 0 50p",
+    deck += [f".save {' '.join(saves)}", f".tran 50p {START + (WINDOWS + 1) * WINDOW:.4e} 0 50p",
              ".control", "run", f"wrdata replay.txt {' '.join(saves)}", ".endc"]
     run(deck, folder, "replay")
     replayed, values = read_table(Path(folder) / "replay.txt", len(saves))
@@ -185,11 +209,11 @@ def pin_levels(time, waves, at, vdd):
     return code_at(time, waves, at, vdd), int(level_at(time, waves["invert"], at) > vdd / 2)
 
 
-def logic_codes(time, waves, start, window, vdd):
-    """The logic's setting in each state, and its latency from the state pins' step to the last pin that moves."""
+def logic_codes(time, waves, start, window, vdd, windows=16):
+    """The logic's setting in each window, and its latency from the state pins' step to the last pin that moves."""
     settings, latencies = [], []
     previous = pin_levels(time, waves, start + design.CLOCK_PERIOD / 4, vdd)
-    for state in range(16):
+    for state in range(windows):
         step_at = start + state * window + design.CLOCK_PERIOD / 4
         settled_at = start + (state + 1) * window + 0.8 * window
         setting = pin_levels(time, waves, settled_at, vdd)
@@ -382,16 +406,26 @@ def main():
     time, waves = transient(env, folder, vdd, release)
     cal_time = calibration(time, waves, release, vdd)
     edges = strobe_edges(time, waves, release, cal_time, vdd)
-    code_270 = code_at(time, waves, release + cal_time - design.CLOCK_PERIOD / 2, vdd)
+    last_trial = pin_levels(time, waves, release + cal_time - design.CLOCK_PERIOD / 2, vdd)
     first = pin_levels(time, waves, release + cal_time + 5e-9, vdd)
-    code_90 = first[0]
-    points = [(code_90, 0), (code_270, 0)] + [(max(code - 1, 0), 0) for code in (code_90, code_270)]
     print(f"cal_time_ns = {cal_time * 1e9:.3f}")
+
+    # Read every state code and the -270 degree code from the logic, fed the calibration's decisions
+    replayed = replay(env, folder, vdd, release, time, waves["comp"])
+    check_replay((time, waves), replayed, release, edges, cal_time, vdd)
+    codes, latencies = logic_codes(*replayed, START, WINDOW, vdd, windows=WINDOWS)
+    code_90, code_270 = first[0], codes.pop()[0]
+    latencies.pop()
+    if codes[0] != first:
+        raise BenchError(f"the replayed logic gives {codes[0]} in state 0, the calibration {first}")
+    if code_270 > code_90:
+        raise BenchError(f"the read-back gives {code_270}, above code_90 {code_90}, so it is not code_270")
+    points = [(code_90, 0), (code_270, 0)] + [(max(code - 1, 0), 0) for code in (code_90, code_270)]
     print(f"shifter: code_90 {code_90}, code_270 {code_270}", flush=True)
 
     # Judge a mismatch sample's calibration points alone
-    # Its rows are cal_time, cal_m90 and cal_m270, so the replay, the state transients and the
-    # band figures are left out.
+    # Its rows are cal_time, cal_m90 and cal_m270, so the state transients and the band figures are
+    # left out.
     if sample:
         print("shifter: mismatch sample, so the states and the phase model are not run; their rows are judged "
               "at the corners", flush=True)
@@ -399,17 +433,10 @@ def main():
         same_draw(time, waves, release + cal_time, probe, [])
         calibration_points(results)
         return
-
-    # Read every state code from the logic, fed the calibration's decisions
-    replayed = replay(env, folder, vdd, release, time, waves["comp"])
-    check_replay((time, waves), replayed, release, edges, cal_time, vdd)
-    codes, latencies = logic_codes(*replayed, START, WINDOW, vdd)
-    if codes[0] != first:
-        raise BenchError(f"the replayed logic gives {codes[0]} in state 0, the calibration {first}")
     print("shifter: state codes " + " ".join(f"{c}{'i' if i else ''}" for c, i in codes), flush=True)
 
     # Step the core through the states at real drive
-    phases, probes = state_phases(env, folder, vdd, codes, (code_270, 0), latencies)
+    phases, probes = state_phases(env, folder, vdd, codes, last_trial, latencies)
     print(f"function_rms_deg = {measure.rms_phase_error(phases):.4f}")
     for state, (phase, error) in enumerate(zip(phases, [0.0, *measure.phase_errors(phases)])):
         print(f"shifter: state {state:2d} code {codes[state][0]:3d} invert {codes[state][1]} "

@@ -104,19 +104,12 @@ module cal_logic #(
     assign edge_270 = above ? edge_270_above : edge_270_below;
 
     // Compute the code of the selected state
-    logic [7:0]         weight;
-    logic signed [8:0]  span;
-    logic signed [17:0] product;
-    logic signed [17:0] offset;
-    logic signed [17:0] sum;
-    logic [7:0]         state_code;
-    logic [2:0]         index;
-    logic [7:0]         sum_low;
+    logic [7:0] weight;
+    logic [2:0] index;
 
     assign index = state[2:0];
-    assign sum_low = sum[7:0];
 
-    always_comb begin
+    always_comb
         case (index)
             3'd1: weight = weight_1;
             3'd2: weight = weight_2;
@@ -128,22 +121,34 @@ module cal_logic #(
             default: weight = 8'd0;
         endcase
 
-        span = $signed({1'b0, code_270}) - $signed({1'b0, code_90});
-        product = $signed({1'b0, weight}) * span;
+    function automatic logic [7:0] state_code(input logic [7:0] found_90, input logic [7:0] found_270,
+                                              input logic [7:0] state_weight);
+        logic signed [8:0]  span;
+        logic signed [17:0] product, offset, sum;
+
+        span = $signed({1'b0, found_270}) - $signed({1'b0, found_90});
+        product = $signed({1'b0, state_weight}) * span;
 
         // Take the found codes half a code back and round to nearest
         // The search stops on the first code past each crossing, so the crossing lies half a code
         // below it on average; flooring the scaled span is that rounding.
         offset = product >>> 8;
 
-        sum = $signed({10'd0, code_90}) + offset;
+        sum = $signed({10'd0, found_90}) + offset;
         if (sum < 0)
-            state_code = 8'd0;
-        else if (sum > 255)
-            state_code = 8'd255;
-        else
-            state_code = sum_low;
-    end
+            return 8'd0;
+        if (sum > 255)
+            return 8'd255;
+        return sum[7:0];
+    endfunction
+
+    // Compute the first state code for either last -270 decision
+    // cal_done rises with the last decision, so comp selects between the two codes at the end.
+    logic [7:0] first_code, first_code_above, first_code_below;
+
+    assign first_code_above = state_code(code_90, low_above, weight);
+    assign first_code_below = state_code(code_90, low_below, weight);
+    assign first_code = above ? first_code_above : first_code_below;
 
     // Step through both searches
     logic searching;
@@ -198,20 +203,20 @@ module cal_logic #(
                         step <= 3'd5;
                         phase <= SEARCH_270;
                     end else begin
-                        // Show the found code for one clock so that benches can read it back
                         code_270 <= next_low;
-                        code <= next_low;
+                        code <= first_code;
+                        invert <= state[3];
                         if (edge_270)
                             cal_error <= 1'b1;
                         searching <= 1'b0;
+                        cal_done <= 1'b1;
                         phase <= DONE;
                     end
                 end
 
                 DONE: begin
-                    code <= state_code;
+                    code <= state_code(code_90, code_270, weight);
                     invert <= state[3];
-                    cal_done <= 1'b1;
                 end
             endcase
         end

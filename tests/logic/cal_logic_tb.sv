@@ -6,7 +6,7 @@ module cal_logic_tb;
     localparam real PERIOD = 25.0;
     localparam real CLOCK_DELAY = 3.0;
     localparam real COMPARATOR_DELAY = 1.0;
-    localparam int  CYCLE_LIMIT = 20;
+    localparam int  CYCLE_LIMIT = 19;
     localparam real TIME_LIMIT = 500.0;
 
     // Allow for the path from the logic clock edge to the cal_done pin
@@ -46,6 +46,7 @@ module cal_logic_tb;
     logic       strobe_clk;
 
     int failures = 0;
+    int held_state = 0;
     int reset_unknowns = 0;
     int worst_cycles = 0;
     bit sampling = 1'b0;
@@ -216,7 +217,7 @@ module cal_logic_tb;
         crossing_90 = c90;
         crossing_270 = c270;
         mode = detector;
-        state = 4'd0;
+        state = held_state[3:0];
 
         apply_reset(phase);
         strobes_before = strobe_count;
@@ -382,6 +383,32 @@ module cal_logic_tb;
         $display("  %0d codes, %0d failed", 256 - CODE90_LOW, failures - failures_before);
     endtask
 
+    // Hold a state through calibration, whose setting must be on the pins when cal_done rises
+    // The -270 crossing is swept over its window, so the last decision falls either way.
+    task automatic sweep_held_state();
+        int  failures_before, cycles, expected_90, expected_270, found_90, w, expected;
+        real time_ns;
+
+        $display("case state held through calibration");
+        failures_before = failures;
+        for (int k = 1; k <= 7; k++)
+            weight[k] = pin_weight(k);
+        found_90 = found_code(172.6, CODE90_LOW, 255);
+        for (int n = window_low(found_90); n <= window_high(found_90); n++) begin
+            held_state = 1 + n % 15;
+            run_calibration(172.6, n - 0.5, TONE, $urandom_range(0, 24), cycles, time_ns);
+            expected_search(172.6, n - 0.5, TONE, expected_90, expected_270);
+            w = (held_state % 8 == 0) ? 0 : weight[held_state % 8];
+            expected = expected_code(expected_90, expected_270, w);
+            if (code !== expected[7:0] || invert !== held_state[3])
+                fail($sformatf("state %0d at cal_done: code %0d invert %b, expected %0d and %b", held_state,
+                               code, invert, expected, held_state[3]));
+        end
+        held_state = 0;
+        $display("  %0d crossings from code %0d to %0d, %0d failed", window_high(found_90) - window_low(found_90) + 1,
+                 window_low(found_90), window_high(found_90), failures - failures_before);
+    endtask
+
     // Sweep the reset release over one clock period
     // A release just after a logic clock edge waits the longest for the synchroniser's first edge.
     task automatic sweep_release();
@@ -508,6 +535,7 @@ module cal_logic_tb;
 
         reset_mid_search(4);
         reset_mid_search(11);
+        sweep_held_state();
         sweep_release();
 
         $display("worst case %0d cycles from reset release to cal_done", worst_cycles);

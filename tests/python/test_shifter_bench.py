@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from fenbeam import model
+
 ROOT = Path(__file__).resolve().parents[2]
 spec = importlib.util.spec_from_file_location("shifter_bench", ROOT / "benches/shifter.py")
 shifter = importlib.util.module_from_spec(spec)
@@ -64,3 +66,21 @@ def test_crossing_error_is_zero_inside_the_code_step_and_signed_outside():
     assert shifter.crossing_error(-91.5, -90.7, -90) == pytest.approx(-0.7)
     assert shifter.crossing_error(89.2, 90.3, -270) == pytest.approx(0.0)
     assert shifter.crossing_error(91.0, 91.4, -270) == pytest.approx(1.0)
+
+
+def test_read_back_weight_gives_every_code_270_of_its_window():
+    for code_90 in range(model.CODE90_LOW, 256):
+        low = (code_90 * model.K270[0]) >> 8
+        high = min((code_90 * model.K270[1]) >> 8, low + 63)
+        for code_270 in range(low, high + 1):
+            assert code_90 + math.floor(shifter.READ_BACK_WEIGHT * (code_270 - code_90) / 256) == code_270
+    assert 200 + math.floor(shifter.READ_BACK_WEIGHT * 2 / 256) != 202
+
+
+def test_replay_steps_the_read_back_weight_in_its_window_alone():
+    lines = shifter.logic_sources(1.2, 53e-9, step_states=True)
+    stepped = [line for line in lines if line.startswith("vw_") and "pwl" in line]
+    assert len(stepped) == 8
+    assert all(line.startswith(f"vw_w{shifter.READ_BACK_STATE}_") and line.endswith(" 1.2)") for line in stepped)
+    assert not any("pwl" in line for line in shifter.logic_sources(1.2, 53e-9, step_states=False)
+                   if line.startswith("vw_"))
