@@ -133,9 +133,13 @@ Each decision is one clock. The comparator decides on the rising edge of clk, an
 filter is shorted for a moment after each code change, so every decision starts from zero. The code
 that each search found is the first code past its crossing. If either search ends on a bound of its
 window (no tone, or the network never reaches the crossing), cal_error is asserted with cal_done and
-the codes are those of the bound. cal_done rises 19 clocks after the release at most (about 478 ns
-from the release at 40 MHz in the shifter bench), and the state pins then select the code at each
-clock edge.
+the codes are those of the bound. cal_done rises with the last decision of the -270 degree search,
+on the 19th edge of the logic's clock after the release, and the code pins then hold the code of
+the selected state. Calibration therefore ends at most 19 clock periods after the release, whatever
+its phase against clk, plus the logic's output delay: 475 ns at 40 MHz. The shifter bench releases
+rst_n 0.1 ns after an edge of the logic's clock, the slowest phase, and cal_done rises 475.19 to
+475.23 ns later at the four corners and in the 8 mismatch samples (the sign-off run named in the
+README). From then on the state pins select the code at each clock edge.
 
 Because the detector runs only during calibration, recalibrate (pulse rst_n with the tone applied)
 after a large change of temperature or supply. The model records below show how far the error moves
@@ -259,10 +263,10 @@ tt. Every missed row is listed with its cause in the design notes.
      - extracted core, other blocks schematic
    * - cal_time
      - at most 500 ns
-     - 478
-     - 479
-     - 480
-     - 477
+     - 475
+     - 475
+     - 475
+     - 475
      -
      - extracted core, other blocks schematic
    * - cal_m90
@@ -287,7 +291,7 @@ tt. Every missed row is listed with its cause in the design notes.
      -
      -
      -
-     - 478
+     - 475
      - extracted core, other blocks schematic
    * - cal_m90_mismatch
      - at most 6 deg
@@ -387,7 +391,7 @@ tt. Every missed row is listed with its cause in the design notes.
      - routed logic
    * - flow_setup_slack
      - at least 0 ns
-     - 0.279
+     - 0.199
      -
      -
      -

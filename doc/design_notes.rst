@@ -986,6 +986,14 @@ Design failures
      - Not fixed. Both sides built of separate 2 um slices, 4 and 16 of them, gave 4.3 percent one
        sigma and no search on a bound, but the whole circuit's operating point then failed at
        ss_cold, so the change was taken back (see Calibration under mismatch).
+   * - With rst_n released 0.1 ns after an edge of the logic's clock, cal_done rose 500.2 ns later
+       at tt against at most 500 ns (``signoff sim`` of the shifter bench on commit f3b0ce5).
+     - The release waits up to a period for the synchroniser's first edge, and the logic took 19
+       more edges, one of them to show code_270. The bench had released rst_n on a clk edge, 3 ns
+       ahead of the logic's edge, which gave 478 ns.
+     - cal_done rises with the last -270 degree decision, 475.2 ns after the same release at tt
+       (clean-clone CI run of 35477b8), and the bench reads code_270 back through the state law. The
+       bench keeps the slowest release phase.
 
 Transient step convergence
 --------------------------
@@ -1172,7 +1180,7 @@ At tt and ff_cold both points are set by the code step, and at ff_cold one code 
 1.95 degrees (design review G8). At ss_hot the -270 degree crossing lies 1.48 degrees past its
 target beyond the code step, the one whole-circuit crossing error left at the corners.
 
-Over the 8 fixed-seed samples at tt (same run) cal_time held at 478.4 ns. The sample table:
+The 8 fixed-seed samples at tt in the same run gave:
 
 .. list-table:: Shifter bench over the 8 fixed-seed samples at tt, converged step
    :header-rows: 1
@@ -1249,35 +1257,43 @@ is still the cause, and the 3.4 degrees of systematic error that the earlier run
 Whole-circuit bench
 -------------------
 
-The ``shifter`` bench releases reset 50 ns into a transient of the whole circuit with a 40 MHz clock
-(100 ps edges) and a 2.4 GHz tone of -25 dBm available from 50 ohm. The logic runs in ngspice
-through d_cosim and reaches cal_done about 478 ns after the release. This calibration transient
-runs with trapezoidal integration at a 7 ps maximum step (see Transient step convergence) and ends
-15 ns after the clock that raises cal_done, where the code pins hold the state-0 setting. It gives
-cal_time, code_270 (shown by the logic for one clock before cal_done) and the filtered detector
-output at each of the 17 strobes for the phase model.
+The ``shifter`` bench runs a transient of the whole circuit with a 40 MHz clock (100 ps edges) and
+a 2.4 GHz tone of -25 dBm available from 50 ohm. It releases reset 0.1 ns after the edge of the
+logic's clock that follows the clk edge at 50 ns, so the release waits almost a whole period for
+the synchroniser's first edge, the slowest phase. A short run of the logic alone first measures
+that clock's delay behind clk at each corner (3.09 ns at tt). The logic runs in ngspice through
+d_cosim and raises cal_done on the 19th edge of its clock after the release, 475.19 to 475.23 ns
+after it at the four corners and in the 8 mismatch samples (clean-clone CI run of 35477b8), where
+the logic's clock delay ran from 2.12 ns at ff_cold to 4.73 ns at ss_hot. This calibration
+transient runs with trapezoidal integration at a 7 ps maximum step (see Transient step
+convergence) and ends 12 ns after the edge that raises cal_done, where the code pins hold the
+state-0 setting. It gives cal_time, code_90 and the filtered detector output at each of the 17
+strobes for the phase model.
 
 The state codes then come from the logic alone. A second deck runs the same compiled logic with its
 bridges, clock delay and output buffers, and feeds its comp pin a source that crosses mid-rail at
 the instants where the calibration's comparator output did. The bench fails unless the replayed
 logic tries the same code at every strobe and raises cal_done at the same clock. The state pins
 then step through all sixteen states, one clock each, and the bench reads each state's code and
-invert setting and the logic's latency from the state pins' step to the last pin that moves. Only
-digital levels are read there, so that deck runs at a 50 ps step.
+invert setting and the logic's latency from the state pins' step to the last pin that moves. In
+one more clock the deck selects state 1 with weight_1 at 255, which shows code_270. The state law
+then adds floor(255 (code_270 - code_90) / 256) to code_90, and that is code_270 - code_90 exactly
+while code_270 lies below code_90, as its window keeps it. Only digital levels are read there, so
+that deck runs at a 50 ps step.
 
 Each state is then measured at real drive in a transient of the analog core alone, 25 ns long at
 the calibration's step: the code and invert pins, driven through the logic's own output buffers,
-step at 1 ns from the previous state's setting to this one, and the phase is taken by Fourier
+step at 1 ns from the previous state's setting to this one (for state 0, from the last trial code
+of the calibration, which the pins held until cal_done rose), and the phase is taken by Fourier
 analysis over the last 12 ns. The bench fails unless the pins hold the logic's setting at the end of
 each run. The switching time is the logic's latency plus the time until the phase stays within 1
 degree of its final value, and the drift is the phase move between the two halves of the last 12
 ns. The small-signal deck then runs the analog core without the logic at the sixteen state codes and
 both calibration codes (S-parameters over 2.3 to 2.5 GHz and the network's own phase at 2.4 GHz),
 and also one code below each calibration code, so that the log shows how far each crossing lies
-beyond the code step. A mismatch sample judges only cal_time, cal_m90 and cal_m270, so it takes
-code_90 from the calibration transient's pins, leaves out the replay, the state transients and the
-phase model, runs the small-signal deck at the four calibration settings alone, and says so in its
-log.
+beyond the code step. A mismatch sample judges only cal_time, cal_m90 and cal_m270, so it leaves
+out the state transients and the phase model, runs the small-signal deck at the four calibration
+settings alone, and says so in its log.
 
 Every deck places the analog core first under the same hierarchy, so a mismatch seed reaches the
 same devices in all of them. The bench prints the DC level of the DAC's replica bias node from each
@@ -1285,10 +1301,11 @@ deck and fails when they differ by more than 1 mV; that node lies outside the dr
 name survives extraction. In the tt run of the clean-clone CI run of dfa1c14 it read 0.561501 V in the calibration transient
 and 0.561502 V in the others.
 
-.. list-table:: Run time of the shifter bench per corner (processor seconds, clean-clone CI run of dfa1c14)
+.. list-table:: Run time of the shifter bench per corner (processor seconds, clean-clone CI run of 35477b8)
    :header-rows: 1
 
    * - Corner
+     - Clock delay
      - Calibration transient
      - Replay
      - State transients
@@ -1296,39 +1313,44 @@ and 0.561502 V in the others.
      - Phase model blocks
      - Total
    * - tt
-     - 1069
-     - 118
-     - 606
+     - 9
+     - 1060
+     - 122
+     - 705
      - 33
-     - 38
-     - 1864
+     - 46
+     - 1975
    * - ss_cold
-     - 1045
-     - 118
-     - 622
-     - 37
-     - 329
-     - 2151
-   * - ss_hot
-     - 1031
-     - 112
-     - 594
-     - 29
-     - 287
-     - 2053
-   * - ff_cold
-     - 1031
-     - 117
-     - 606
+     - 9
+     - 1054
+     - 122
+     - 719
      - 36
-     - 293
-     - 2083
+     - 391
+     - 2331
+   * - ss_hot
+     - 8
+     - 1068
+     - 113
+     - 721
+     - 30
+     - 345
+     - 2285
+   * - ff_cold
+     - 9
+     - 1060
+     - 120
+     - 704
+     - 40
+     - 343
+     - 2276
 
-A mismatch sample took 900 to 942 processor seconds (calibration transient and the small-signal deck
-at four settings). Each ngspice run used one core, so wall time was within 2 percent of these figures.
-The whole ``.ci/run`` took 52.7 minutes on 8 cores in that run, of which the phase shifter's sign-off
-took 51.5. The phase model's block simulations take about 290 seconds at the corners other than tt,
-against 38 at tt; the cause was not looked into.
+A mismatch sample took 1123 to 1263 processor seconds (clock delay, calibration transient, replay and
+the small-signal deck at four settings). Each ngspice run used one core, and wall time was up to 7
+percent above these figures. A shifter run outside CI shared the machine for the run's first 10
+minutes. The whole ``.ci/run`` took 60.9 minutes on 8 cores in that run, of which the phase
+shifter's sign-off took 59.4. The phase model's block simulations take about 340 to 390 seconds at
+the corners other than tt, against 46 at tt; the cause was not looked into.
 
 The ``sparam`` bench solves 512 operating points and two S-parameter sweeps; its ss_cold run took 28
 minutes in a full sign-off run of the corner closure and did not finish within 30 minutes in a first

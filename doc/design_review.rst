@@ -340,7 +340,7 @@ The drawn and extracted core, the model, the logic through OpenROAD and the data
 netlists and benches, the shifter bench was run again at tt and ss_cold, and three measurements were
 made beside it: the whole circuit's crossing split into its contributors with fixed-code decks at
 several transient steps, the slow corners' tuning current split into factors with lone-core decks,
-and phase_rms split into levers with the phase model. G9 and G10 are closed. The others stay open
+and phase_rms split into levers with the phase model. G9 to G11 are closed. The others stay open
 until the unit, the DAC reference and the bias are rebuilt to fit 1.08 V (G1 to G4, G8) and the
 detector, the buffer and the network's margin follow (G5 to G7), and their parts stand in
 ``signoff/pending``.
@@ -443,6 +443,12 @@ detector, the buffer and the network's margin follow (G5 to G7), and their parts
      - ``make step-convergence`` (table in the design notes). Clean-clone CI run of dfa1c14:
        cal_m90 and cal_m270 0.17 and 0.75 degrees at tt and 0.41 and 1.03 at ff_cold, with no
        crossing error beyond the code step at either corner.
+   * - G11
+     - A release just after the logic's clock edge gave cal_done 20 periods later (500.2 ns at tt,
+       f3b0ce5). The bench released on a clk edge.
+     - misses cal_time
+     - Closed. cal_done rises with the last decision.
+     - ``shifter`` cal_time, logic testbench release sweep.
 
 Review of per-decision chopping (not built)
 -------------------------------------------

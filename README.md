@@ -19,9 +19,10 @@ those two codes. There are no coils.
 ## Results
 
 The figures below come from one whole `signoff run signoff/phase_shifter.toml`, run by `.ci/run` on a
-clean clone with 8 cores (48.3 minutes, on commit 536a537; to the digits shown, every figure equals that of the run on
-commit dfa1c14, whose cells are the same). The inductor core is drawn and every bench that holds
-it (shifter, sparam, power, p1db, noise) takes it extracted with its wiring capacitance; the other
+clean clone with 8 cores (60.9 minutes, on commit 35477b8; to the digits shown, every figure but
+cal_time and flow_setup_slack equals that of the runs on commits 536a537 and dfa1c14). The inductor
+core is drawn and every bench that holds it (shifter, sparam, power, p1db, noise) takes it
+extracted with its wiring capacitance; the other
 blocks are schematics with estimated wire loads, and the stability bench judges the lone unit's
 schematic. The logic's rows come from its RTL testbench and from the routed layout of the OpenROAD
 flow, and model_agreement compares the phase model, fitted in each shifter run, with the transistors.
@@ -39,10 +40,10 @@ and the model's records.
 | s21_min | at least -3 dB | -1.77 | -8.53 | -7.41 | -0.72 |  | extracted core, other blocks schematic |
 | s11_max | at most -8 dB | -12 | -11.3 | -11.6 | -12 |  | extracted core, other blocks schematic |
 | mu_min | at least 1 | 1.15 | 1.19 | 1.19 | 1.11 |  | extracted core, other blocks schematic |
-| cal_time | at most 500 ns | 478 | 479 | 480 | 477 |  | extracted core, other blocks schematic |
+| cal_time | at most 500 ns | 475 | 475 | 475 | 475 |  | extracted core, other blocks schematic |
 | cal_m90 | at most 6 deg | 0.172 | 41.2 | 29.5 | 0.412 |  | extracted core, other blocks schematic |
 | cal_m270 | at most 6 deg | 0.753 | 0.104 | 2.32 | 1.03 |  | extracted core, other blocks schematic |
-| cal_time_mismatch | at most 500 ns |  |  |  |  | 478 | extracted core, other blocks schematic |
+| cal_time_mismatch | at most 500 ns |  |  |  |  | 475 | extracted core, other blocks schematic |
 | cal_m90_mismatch | at most 6 deg |  |  |  |  | 20.2 | extracted core, other blocks schematic |
 | cal_m270_mismatch | at most 6 deg |  |  |  |  | 12.4 | extracted core, other blocks schematic |
 | power | at most 24 mW | 23.4 |  |  |  |  | extracted core, other blocks schematic |
@@ -55,7 +56,7 @@ and the model's records.
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL |
 | logic_reset | at most 0 | 0 |  |  |  |  | RTL |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed logic |
-| flow_setup_slack | at least 0 ns | 0.279 |  |  |  |  | routed logic |
+| flow_setup_slack | at least 0 ns | 0.199 |  |  |  |  | routed logic |
 | flow_hold_slack | at least 0 ns | 0.122 |  |  |  |  | routed logic |
 
 The drawn core has a configuration of its own, `signoff/inductor_core.toml`: DRC clean, LVS matched,
