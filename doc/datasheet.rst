@@ -178,9 +178,11 @@ gives each block its own supply branch there at tt:
 
 The core's share falls with the code, because every unit draws 19.75 times the DAC current.
 
-In the shifter bench, the output phase came within 1 degree of its final value at most 32.1, 32.8,
-32.7 and 31.6 ns after the state pins changed at tt, ss_cold, ss_hot and ff_cold (29.5 ns median at
-tt). About 22.2 ns of that is the logic's latency to the next clock edge and through its clock
+In the shifter bench of the sign-off run named in the README, the output phase came within 1 degree
+of its final value at most 32.1, 32.8, 32.7 and 31.6 ns after the state pins changed at tt, ss_cold,
+ss_hot and ff_cold (29.5 ns median at tt), with the state pins changed a quarter clock period after
+a rising clk edge; a change just after the logic's clock edge waits a whole clock period for the
+next one. About 22.2 ns of that is the logic's latency to the next clock edge and through its clock
 delay, and the rest is the core's settling after the code pins move. Over the last 12 ns of a 25 ns
 state transient the phase then moved by at most 0.23, 0.45, 0.15 and 0.35 degree at the four
 corners.
@@ -192,7 +194,8 @@ The table comes from the sign-off run of ``.ci/run`` named in the README, made b
 ``scripts/results_table.py --rst`` from its ``spec/values.csv``. The inductor core is drawn and
 taken extracted with its wiring capacitance in every bench that holds it; the other blocks are
 schematics with estimated wire loads. The mismatch column is the worst of 8 fixed-seed samples at
-tt. Every missed row is listed with its cause in the design notes.
+tt. Every missed row is listed with its cause in the design notes. gain_rms is the RMS of the
+sixteen states' S21 in dB about their mean; phase errors are taken against state 0.
 
 .. list-table::
    :header-rows: 1
@@ -317,7 +320,7 @@ tt. Every missed row is listed with its cause in the design notes.
      -
      -
      - extracted core, other blocks schematic
-   * - p1db (stretch)
+   * - p1db (stretch, reference state)
      - at least -16 dBm
      - -13.1
      -
@@ -476,8 +479,9 @@ corner's own condition:
 At ss with worst-case passives the -90 degree search ends on code 255 at 1.08 and 1.2 V, so those
 rows are not given.
 
-The network compresses with the signal. With the codes of a calibration at -25 dBm held, the model
-with its large-signal unit law (``make model-drive``, at tt) gives:
+The network compresses with the signal. The p1db row holds in the reference state only; states 4
+and 7 fail it, compressing by 1 dB below -16 dBm. With the codes of a calibration at -25 dBm held,
+the model with its large-signal unit law (``make model-drive``, at tt) gives:
 
 .. list-table:: Phase against drive at tt, calibrated at -25 dBm (model)
    :header-rows: 1

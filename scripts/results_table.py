@@ -13,6 +13,9 @@ from fenbeam.corners import CORNERS  # noqa: E402
 # Benches whose netlist holds the inductor core, which sign-off takes extracted from its layout
 CORE_BENCHES = {"shifter", "sparam", "power", "p1db", "noise"}
 
+# Rows measured in one state only
+STATE_ROWS = {"p1db": "reference state"}
+
 
 def view(spec, netlists):
     bench = spec["figure"].split(".")[0]
@@ -59,8 +62,10 @@ def main(values, style):
             cells.append("" if value is None else f"{value:.3g}")
         if not any(cells):
             cells[0] = "not measured"
-        stretch = " (stretch)" if spec.get("stretch") else ""
-        row = [f"{spec['name']}{stretch}", f"{bound} {unit}".strip()] + cells
+        notes = ["stretch"] if spec.get("stretch") else []
+        notes += [STATE_ROWS[spec["name"]]] if spec["name"] in STATE_ROWS else []
+        label = f"{spec['name']} ({', '.join(notes)})" if notes else spec["name"]
+        row = [label, f"{bound} {unit}".strip()] + cells
         row.append(view(spec, netlists.get(spec["name"], set())))
         if style == "rst":
             print("\n".join(f"   {'*' if k == 0 else ' '} - {value}".rstrip() for k, value in enumerate(row)))

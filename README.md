@@ -47,7 +47,7 @@ and the model's records.
 | cal_m90_mismatch | at most 6 deg |  |  |  |  | 20.2 | extracted core, other blocks schematic |
 | cal_m270_mismatch | at most 6 deg |  |  |  |  | 12.4 | extracted core, other blocks schematic |
 | power | at most 24 mW | 23.4 |  |  |  |  | extracted core, other blocks schematic |
-| p1db (stretch) | at least -16 dBm | -13.1 |  |  |  |  | extracted core, other blocks schematic |
+| p1db (stretch, reference state) | at least -16 dBm | -13.1 |  |  |  |  | extracted core, other blocks schematic |
 | noise_figure (stretch) | at most 16 dB | 25.7 |  |  |  |  | extracted core, other blocks schematic |
 | model_agreement | at most 1.5 deg | 0.174 | 0.0996 | 1.1 | 0.142 |  | model against the extracted core |
 | inductor_stability | at least 1 | 1.01 | 1.01 | 1.01 | 1.02 |  | schematic |
