@@ -82,7 +82,7 @@ def logic_sources(vdd, release, step_states):
     lines += [f"vstate{bit} state{bit} 0 pwl({' '.join(state_pwl[bit])})" for bit in range(4)]
 
     # Step the read-back state's weight with it
-    at = START + 16 * WINDOW + design.CLOCK_PERIOD / 4
+    at = START + (WINDOWS - 1) * WINDOW + design.CLOCK_PERIOD / 4
     for node, level in zip(WEIGHT_NODES, design.weight_bits()):
         pin, bit = (int(part) for part in node[1:].split("_"))
         if step_states and pin == READ_BACK_STATE:

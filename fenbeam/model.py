@@ -21,6 +21,13 @@ DRIVE_PASSES = 20
 DRIVE_TOLERANCE = 1e-6
 
 
+# -270 degree search window
+def window_270(code_90):
+    """Codes of the -270 degree search, scaled from the -90 degree code and held to 64 codes."""
+    low = (code_90 * K270[0]) >> 8
+    return low, min((code_90 * K270[1]) >> 8, low + 63)
+
+
 # Gyrator law
 def transconductance(current, specific, thermal):
     """gm of one device from weak to strong inversion: gm = 2 I / (n UT (1 + sqrt(1 + I / I_k)))."""
@@ -212,8 +219,7 @@ class Model:
         found, error = [], False
         for search, steps in enumerate(SEARCH_STEPS):
             if search == 1:
-                low = (found[0] * K270[0]) >> 8
-                windows[1] = (low, min((found[0] * K270[1]) >> 8, low + 63))
+                windows[1] = window_270(found[0])
             low, high = windows[search]
             trial = (low + high) >> 1
             for _ in range(steps):

@@ -70,8 +70,7 @@ def test_crossing_error_is_zero_inside_the_code_step_and_signed_outside():
 
 def test_read_back_weight_gives_every_code_270_of_its_window():
     for code_90 in range(model.CODE90_LOW, 256):
-        low = (code_90 * model.K270[0]) >> 8
-        high = min((code_90 * model.K270[1]) >> 8, low + 63)
+        low, high = model.window_270(code_90)
         for code_270 in range(low, high + 1):
             assert code_90 + math.floor(shifter.READ_BACK_WEIGHT * (code_270 - code_90) / 256) == code_270
     assert 200 + math.floor(shifter.READ_BACK_WEIGHT * 2 / 256) != 202
